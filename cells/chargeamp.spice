@@ -1,0 +1,83 @@
+.subckt chargeamp vdd vss inp inn outp outn ib
+xcore vdd vss inp inn outp outn cms ib chargeamp_core
+xfeedback inp inn outp outn cms vss chargeamp_feedback
+.ends chargeamp
+
+* feedback and sense stay apart from the core, because the loop-gain bench breaks the loop between them
+.subckt chargeamp_feedback inp inn outp outn cms vss
+
+* integrating capacitors and dc feedback
+xcfp inp outp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85   ; 1.8 pf, 0.9 v * 400 ff / 0.2 v
+xcfn inn outn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xrfp inp outp vss sky130_fd_pr__res_high_po w=0.35 l=1404   ; 1.4 mohm keeps rf*cf below 90 khz at ff_cold, narrow for less parasitic
+xrfn inn outn vss sky130_fd_pr__res_high_po w=0.35 l=1404
+
+* common-mode sense
+xrsp outp cms vss sky130_fd_pr__res_high_po w=0.35 l=1404
+xrsn outn cms vss sky130_fd_pr__res_high_po w=0.35 l=1404
+xcsp cms outp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3   ; bypass keeps the sense pole above the cmfb crossover
+xcsn cms outn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+cw_cms cms vss 10f ; wire estimate
+.ends chargeamp_feedback
+
+.subckt chargeamp_core vdd vss inp inn outp outn cms ib
+
+* bias from ib
+xmb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmb1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmpd pdx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmpdc vbp vbpc pdx pdx sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58   ; gives xmpd the vsd of the sources, so the fold current holds
+cw_pdx pdx vss 5f ; wire estimate
+cw_ib ib vss 10f ; wire estimate
+cw_vbp vbp vss 10f ; wire estimate
+
+* pmos cascode bias, one vgs plus 0.3 v below vdd
+xmb2 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrpc vdd pcs vss sky130_fd_pr__res_high_po w=0.69 l=125.9   ; 60 kohm, 0.3 v keeps the pmos sources out of triode
+xmpcd vbpc vbpc pcs pcs sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58   ; current density of the cascodes
+cw_vbpc vbpc vss 10f ; wire estimate
+
+* nmos cascode bias, one vgs plus 0.25 v above vss
+xmpb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmncd vbnc vbnc ncs vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58   ; current density of the cascodes
+xrnc ncs vss vss sky130_fd_pr__res_high_po w=0.69 l=104.9   ; 50 kohm, 0.25 v sets the sink vds
+cw_vbnc vbnc vss 10f ; wire estimate
+
+* input pair
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=52 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; 52 units, 260 ua
+xminp foldp inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.35 as=58 ad=58 ps=400.58 pd=400.58   ; weak inversion for gm and a low vgs at ss_cold
+xminn foldn inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.35 as=58 ad=58 ps=400.58 pd=400.58
+cw_tail tail vss 10f ; wire estimate
+
+* folded cascode
+xmpsp foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=31 as=1.45 ad=1.45 ps=10.58 pd=10.58   ; 31 units, 155 ua of which 25 ua folds
+xmpsn foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=31 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmpcp outp vbpc foldp foldp sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=8 as=1.45 ad=1.45 ps=10.58 pd=10.58   ; own n-well on its source
+xmpcn outn vbpc foldn foldn sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=8 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmncp outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=6 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xmncn outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=6 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xmnsp sinkp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=6 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xmnsn sinkn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=6 as=0.725 ad=0.725 ps=5.58 pd=5.58
+cw_foldp foldp vss 10f ; wire estimate
+cw_foldn foldn vss 10f ; wire estimate
+cw_sinkp sinkp vss 5f ; wire estimate
+cw_sinkn sinkn vss 5f ; wire estimate
+
+* common-mode reference at 0.55 vdd, because the input pair needs about 0.75 v of vgs at ss_cold
+xrr1 vdd vref vss sky130_fd_pr__res_high_po w=0.69 l=857.5
+xrr2 vref vss vss sky130_fd_pr__res_high_po w=0.69 l=1048
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+cw_vref vref vss 10f ; wire estimate
+
+* common-mode error amplifier on the nmos sinks
+xmct ctail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmc1 cd1 cms ctail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmc2 cd2 vref ctail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmcp1 cd1 cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmcp2 cd2 cd2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmcp3 vcmfb cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmcn vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58
+cw_ctail ctail vss 5f ; wire estimate
+cw_cd1 cd1 vss 5f ; wire estimate
+cw_vcmfb vcmfb vss 10f ; wire estimate
+.ends chargeamp_core

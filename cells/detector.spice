@@ -1,0 +1,14 @@
+.subckt detector vdd vss vp vn outp outn cm vref ib
+
+* coupling and gate bias of the input squarers
+xccp vp gp sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46   ; 12 pF, over 5 Cox W L of a squarer at the low cap corner
+xccn vn gn sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
+xrbp cm gp vss sky130_fd_pr__res_high_po w=0.35 l=430   ; 400 kohm, 5.4 us with Cc and Cgg
+xrbn cm gn vss sky130_fd_pr__res_high_po w=0.35 l=430
+
+xcore vss gp gn outp outn cm na nb detcore
+xamp vdd vss na nb outp outn cms cms vref ib erramp
+
+cw_gp gp vss 15f   ; estimate
+cw_gn gn vss 15f   ; estimate
+.ends detector
