@@ -7,7 +7,7 @@ dumlaw channel at 200 fF
 .include ../cells/detector.spice
 .include ../cells/dumlaw.spice
 
-.param dcap=200f
+.param dcap=200
 .param c0=2p
 
 vdd vdd 0 {vdd}
@@ -18,8 +18,8 @@ vexp exp 0 dc 0.9 sin(0.9 0.9 1meg)
 vexn exn 0 dc 0.9 sin(0.9 -0.9 1meg)
 rexp exp exp_b 100
 rexn exn exn_b 100
-xcsp exp_b inp sky130_fd_pr__cap_mim_m3_1 w={sqrt((c0+dcap)/2e-15)} l={sqrt((c0+dcap)/2e-15)}
-xcsn exp_b inn sky130_fd_pr__cap_mim_m3_1 w={sqrt((c0-dcap)/2e-15)} l={sqrt((c0-dcap)/2e-15)}
+xcsp exp_b inp sky130_fd_pr__cap_mim_m3_1 w={sqrt((c0+dcap*1e-15)/2e-15)} l={sqrt((c0+dcap*1e-15)/2e-15)}
+xcsn exp_b inn sky130_fd_pr__cap_mim_m3_1 w={sqrt((c0-dcap*1e-15)/2e-15)} l={sqrt((c0-dcap*1e-15)/2e-15)}
 xcrp exn_b inp sky130_fd_pr__cap_mim_m3_1 w={sqrt(c0/2e-15)} l={sqrt(c0/2e-15)}
 xcrn exn_b inn sky130_fd_pr__cap_mim_m3_1 w={sqrt(c0/2e-15)} l={sqrt(c0/2e-15)}
 

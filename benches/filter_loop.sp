@@ -4,7 +4,7 @@ filter amplifier loop with the 2 pF sampling load
 vdd vdd 0 {vdd}
 ibias vdd ib 10u
 
-* source: detector output near mid-range, 10 kohm
+* detector output at mid-range through 10 kohm
 vsource source 0 dc 1.1 ac 0
 rsource source in 10k
 
@@ -52,7 +52,6 @@ echo ugf_mhz = $&ugf_mhz
 alter iinject acmag = 0
 alter vsource acmag = 1
 ac dec 40 1k 100meg
-let response = mag(v(out))
 let response_db = db(v(out))
 meas ac dc_db find response_db at=1k
 let corner_db = dc_db - 3.0103

@@ -4,7 +4,7 @@ filter input swept across the detector output range
 vdd vdd 0 {vdd}
 ibias vdd ib 10u
 
-* source: detector output, 10 kohm
+* detector output through 10 kohm
 vsource source 0 dc 0.85
 rsource source in 10k
 
@@ -18,7 +18,7 @@ cw_load out 0 20f
 foreach device xmbias xmtail xmsinkc xmsinkp xm1 xm2 xm7 xm8 xm9
   save @m.xdut.xamplifier.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xamplifier.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
 end
-foreach device xmcasc xmload xm5 xm6 xm10
+foreach device xmbiasc xmbiasp xm5 xm6 xm10
   save @m.xdut.xamplifier.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xamplifier.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
 end
 save in out
@@ -35,7 +35,7 @@ foreach device xmbias xmtail xmsinkc xmsinkp xm1 xm2 xm7 xm8 xm9
   let headroom = abs(@m.xdut.xamplifier.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamplifier.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
   let margin = min(margin, vecmin(headroom))
 end
-foreach device xmcasc xmload xm5 xm6 xm10
+foreach device xmbiasc xmbiasp xm5 xm6 xm10
   let headroom = abs(@m.xdut.xamplifier.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamplifier.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
   let margin = min(margin, vecmin(headroom))
 end

@@ -6,8 +6,8 @@ xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 as=4.64 ad=4.64 ps=32.58
 xmsinkc pc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmsinkp pb ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xrcasc vdd pr vss sky130_fd_pr__res_high_po w=0.69 l=286   ; 2 uA sets the folding nodes 0.27 V below vdd
-xmcasc pc pc pr pr sky130_fd_pr__pfet_01v8 w=30 l=4 as=8.7 ad=8.7 ps=60.58 pd=60.58   ; half of a cascode, own n-well
-xmload pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmbiasc pc pc pr pr sky130_fd_pr__pfet_01v8 w=30 l=4 as=8.7 ad=8.7 ps=60.58 pd=60.58   ; half of a cascode, own n-well
+xmbiasp pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * input pair and folding resistors
 xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=4 as=23.2 ad=23.2 ps=160.58 pd=160.58   ; 320 um2 for 0.28 mV offset sigma
