@@ -1,0 +1,107 @@
+dumlaw detector loops at 400 fF
+.include ../cells/bias.spice
+.include ../cells/chargeamp.spice
+.include ../cells/detcore.spice
+.include ../cells/erramp.spice
+.include ../cells/filter.spice
+
+.param dcap=400
+.param c0=2p
+.param tone=1m
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+* sensor bridge, kit mim so that it follows the cap corner of cf
+vexp exp 0 dc 0.9 sin(0.9 0.9 1meg)
+vexn exn 0 dc 0.9 sin(0.9 -0.9 1meg)
+rexp exp exp_b 100
+rexn exn exn_b 100
+xcsp exp_b inp sky130_fd_pr__cap_mim_m3_1 w={sqrt((c0+dcap*1e-15)/2e-15)} l={sqrt((c0+dcap*1e-15)/2e-15)}
+xcsn exp_b inn sky130_fd_pr__cap_mim_m3_1 w={sqrt((c0-dcap*1e-15)/2e-15)} l={sqrt((c0-dcap*1e-15)/2e-15)}
+xcrp exn_b inp sky130_fd_pr__cap_mim_m3_1 w={sqrt(c0/2e-15)} l={sqrt(c0/2e-15)}
+xcrn exn_b inn sky130_fd_pr__cap_mim_m3_1 w={sqrt(c0/2e-15)} l={sqrt(c0/2e-15)}
+
+xbias vdd 0 iref vcm ib_ca ib_det ib_flt bias
+xca vdd 0 inp inn outp_ca outn_ca ib_ca chargeamp
+
+* detector with both loops opened
+* differential: series tones between the amplifier outputs (outp, outn) and the divider and filter (xp, xn)
+* common mode: the cmfb sense node cms against the cmfb input cmi, for tian injection
+xccp outp_ca gp sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
+xccn outn_ca gn sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
+xrbp cm gp 0 sky130_fd_pr__res_high_po w=0.35 l=430
+xrbn cm gn 0 sky130_fd_pr__res_high_po w=0.35 l=430
+xcore 0 gp gn xp xn cm na nb detcore
+xamp vdd 0 na nb outp outn cms cmi vcm ib_det erramp
+vcminj cmi cms dc 0 ac 0
+icminj 0 cmi dc 0 ac 0
+vtp0 ip0 outp dc 0 sin(0 {tone} 50000)
+vtp1 ip1 ip0 dc 0 sin(0 {tone} 100000)
+vtp2 ip2 ip1 dc 0 sin(0 {tone} 200000)
+vtp3 ip3 ip2 dc 0 sin(0 {tone} 400000)
+vtp4 xp ip3 dc 0 sin(0 {tone} 800000)
+vtn0 in0 outn dc 0 sin(0 {-tone} 50000)
+vtn1 in1 in0 dc 0 sin(0 {-tone} 100000)
+vtn2 in2 in1 dc 0 sin(0 {-tone} 200000)
+vtn3 in3 in2 dc 0 sin(0 {-tone} 400000)
+vtn4 xn in3 dc 0 sin(0 {-tone} 800000)
+xflt vdd 0 xp vout ib_flt filter
+xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xcref vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+
+* coupling ratio probes, a squarer at vgsq and a copy of cc
+vgq gq vcm dc 0 ac 0
+xsq sqd gq 0 0 sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
+vsqd sqd 0 0.7
+vcc ccp 0 dc 0 ac 0
+xccprobe ccp 0 sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
+
+.control
+set wr_singlescale
+
+* common-mode loop, tian, at the quiescent point without carrier
+alter vcminj ac=1
+ac dec 20 1k 100meg
+let tv = -v(cms)/v(cmi)
+alter vcminj ac=0
+alter icminj ac=1
+ac dec 20 1k 100meg
+let iy = i(vcminj)
+let ti = -iy/(1-iy)
+let tcm = (ac1.tv*ti-1)/(ac1.tv+ti+2)
+let tcm_re = real(tcm)
+let tcm_im = imag(tcm)
+wrdata cmloop.txt tcm_re tcm_im
+alter icminj ac=0
+
+* coupling ratio
+alter vgq ac=1
+alter vcc ac=1
+ac lin 1 10k 10k
+let cgg = mag(i(vgq))/(2*pi*10k)
+let cc = mag(i(vcc))/(2*pi*10k)
+let cc_cgg = cc/cgg
+echo cc_cgg = $&cc_cgg
+op
+let vth = @m.xsq.msky130_fd_pr__nfet_01v8[vth]
+set squarer_vth = $&vth
+alter vgq ac=0
+alter vcc ac=0
+
+* differential loop, tones with the carrier present
+save v(xp) v(xn) v(outp) v(outn) v(na) v(nb) v(vcm) v(xamp.vbpc)
+tran 10n 120u 0 20n
+meas tran na_min min v(na) from=100u to=120u
+meas tran nb_min min v(nb) from=100u to=120u
+meas tran vbpc avg v(xamp.vbpc) from=100u to=120u
+meas tran vgsq avg v(vcm) from=100u to=120u
+let sq_margin_mv = 1000*(min(na_min, nb_min)-(vgsq-$squarer_vth)-0.1)
+let vbpc_mv = 1000*vbpc
+echo sq_margin_mv = $&sq_margin_mv
+echo vbpc_mv = $&vbpc_mv
+let vx = v(xp)-v(xn)
+let vy = v(outp)-v(outn)
+wrdata dmloop.txt vx vy
+.endc
+.end
