@@ -28,8 +28,8 @@ xca vdd 0 inp inn outp_ca outn_ca ib_ca chargeamp
 * detector with both loops opened
 * differential: series tones between the amplifier outputs (outp, outn) and the divider and filter (xp, xn)
 * common mode: the cmfb sense node cms against the cmfb input cmi, for tian injection
-xccp outp_ca gp sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
-xccn outn_ca gn sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
+xccp outp_ca gp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
+xccn outn_ca gn sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 xrbp cm gp 0 sky130_fd_pr__res_high_po w=0.35 l=430
 xrbn cm gn 0 sky130_fd_pr__res_high_po w=0.35 l=430
 xcore 0 gp gn xp xn cm na nb detcore
@@ -55,7 +55,7 @@ vgq gq vcm dc 0 ac 0
 xsq sqd gq 0 0 sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
 vsqd sqd 0 0.7
 vcc ccp 0 dc 0 ac 0
-xccprobe ccp 0 sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
+xccprobe ccp 0 sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 
 .control
 set wr_singlescale

@@ -1,8 +1,8 @@
 .subckt convdet vdd vss inp inn vg out
 
 * coupling and gate bias, as for the detector's input pair
-xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46   ; 12 pF
-xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
+xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2   ; 12.6 pF, as the detector
+xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 xrbp vg gp vss sky130_fd_pr__res_high_po w=0.35 l=430   ; 400 kohm
 xrbn vg gn vss sky130_fd_pr__res_high_po w=0.35 l=430
 

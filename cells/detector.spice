@@ -1,8 +1,8 @@
 .subckt detector vdd vss vp vn outp outn cm vref ib
 
 * coupling and gate bias of the input squarers
-xccp vp gp sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46   ; 12 pF, over 5 Cox W L of a squarer at the low cap corner
-xccn vn gn sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
+xccp vp gp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2   ; 12.6 pF, over 5 Cox W L of a squarer at the low cap corner and ff oxide
+xccn vn gn sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 xrbp cm gp vss sky130_fd_pr__res_high_po w=0.35 l=430   ; 400 kohm, 5.4 us with Cc and Cgg
 xrbn cm gn vss sky130_fd_pr__res_high_po w=0.35 l=430
 

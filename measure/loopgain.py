@@ -46,7 +46,7 @@ def tone_gains(times, side_x, side_y, start, tones):
     span = times[-1] - start
     gains = []
     for tone in tones:
-        periods = math.floor(span * tone + 1e-9)
+        periods = math.floor(span * tone + 1e-3)
         if periods < 2:
             raise MeasureError(f"fewer than two periods of {tone:g} Hz after the start")
         grid = numpy.linspace(start, start + periods / tone, 64 * periods, endpoint=False)
