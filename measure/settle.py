@@ -2,9 +2,9 @@
 
 Each run is a table of time (s) and output (V). The output is averaged over one carrier
 period first, so the 2 MHz ripple does not count as error. A run settles when the averaged
-output stays within the band (1 % of its final value) until the end. A run whose final value
-is not positive and within 30 % of the expected value never settled, and counts as the whole
-time from the event to the end of the run.
+output stays within the band (1 % of its final value) until the end. A run whose final value is
+not positive, or not within 30 % of an expected value where one is given, never settled, and
+counts as the whole time from the event to the end of the run.
 """
 import argparse
 import sys
@@ -18,7 +18,7 @@ FINAL_SPAN = 5e-6
 STEP = 10e-9
 
 
-def settling_time(times, values, start, expect=None, band=0.01):
+def settling_time(times, values, start, expect=None, band=0.01, positive=False):
     times = numpy.asarray(times)
     values = numpy.asarray(values)
     if numpy.any(numpy.diff(times) <= 0):
@@ -35,7 +35,8 @@ def settling_time(times, values, start, expect=None, band=0.01):
     averaged_times = grid[width - 1:]
 
     final = sampled[grid >= end - FINAL_SPAN].mean()
-    if expect is not None and (final <= 0 or abs(final - expect) > 0.3 * abs(expect)):
+    wrong_sign = (positive or expect is not None) and final <= 0
+    if wrong_sign or (expect is not None and abs(final - expect) > 0.3 * abs(expect)):
         return end - start, final
 
     outside = numpy.abs(averaged - final) > band * abs(final)
@@ -50,15 +51,15 @@ def main():
     parser.add_argument("--name", required=True)
     parser.add_argument("--run", nargs=3, action="append", required=True,
                         metavar=("TABLE", "EVENT_US", "EXPECT_MV"),
-                        help="EXPECT_MV of '-' skips the check of the final value")
+                        help="EXPECT_MV of '+' asks only for a positive final value, '-' for nothing")
     arguments = parser.parse_args()
 
     worst = None
     for table, event, expect in arguments.run:
         rows = read_table(table, 2)
-        expect_volts = None if expect == "-" else float(expect) / 1000
+        expect_volts = None if expect in ("-", "+") else float(expect) / 1000
         time, final = settling_time([row[0] for row in rows], [row[1] for row in rows],
-                                    float(event) * 1e-6, expect_volts)
+                                    float(event) * 1e-6, expect_volts, positive=expect == "+")
         print(f"{table}: settles in {1e6 * time:.3g} us to {1000 * final:.4g} mV", file=sys.stderr)
         worst = time if worst is None else max(worst, time)
     emit(arguments.name, 1e6 * worst)

@@ -84,3 +84,15 @@ def test_garbled_file_exits_nonzero(tmp_path, script):
     code, _, error = script("measure.settle", "--name", "x", "--run", path, "0", "-")
     assert code != 0
     assert "non-finite" in error
+
+
+def test_positive_only_accepts_any_positive_final():
+    times, values = step_wave(final=0.9)
+    time, _ = settling_time(times, values, 60e-6, positive=True)
+    assert time < 20e-6
+
+
+def test_positive_only_rejects_a_negative_final():
+    times, values = step_wave(initial=0.0, final=-0.01)
+    time, _ = settling_time(times, values, 60e-6, positive=True)
+    assert time == pytest.approx(60e-6, rel=1e-3)
