@@ -3,15 +3,15 @@
 * bias reference
 xdn0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xmnp vbp ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xrp0 vdd sp0 vss sky130_fd_pr__res_high_po w=2.222 l=54   ; 4.5 times the source strip
+xrp0 vdd sp0 vss sky130_fd_pr__res_high_po w=2.222 l=54   ; 5.5 times the source strip
 xdp0 vbp vbp sp0 vdd sky130_fd_pr__pfet_01v8 w=26.67 l=4 as=7.73 ad=7.73 ps=53.92 pd=53.92
 
-* folding current sources, 45 uA a side
+* folding current sources, 55 uA a side, so 25 uA folds
 * 80 mV of degeneration leaves the source 0.2 V of vsd at 1.62 V
-xrsa vdd sa vss sky130_fd_pr__res_high_po w=10 l=54
-xrsb vdd sb vss sky130_fd_pr__res_high_po w=10 l=54
-xmsa na vbp sa vdd sky130_fd_pr__pfet_01v8 w=120 l=4 as=34.8 ad=34.8 ps=240.6 pd=240.6
-xmsb nb vbp sb vdd sky130_fd_pr__pfet_01v8 w=120 l=4 as=34.8 ad=34.8 ps=240.6 pd=240.6
+xrsa vdd sa vss sky130_fd_pr__res_high_po w=12.22 l=54
+xrsb vdd sb vss sky130_fd_pr__res_high_po w=12.22 l=54
+xmsa na vbp sa vdd sky130_fd_pr__pfet_01v8 w=146.7 l=4 as=42.5 ad=42.5 ps=294 pd=294   ; 5.5 times the reference, because the squarers take up to 11 uA more at the 2 MHz peaks
+xmsb nb vbp sb vdd sky130_fd_pr__pfet_01v8 w=146.7 l=4 as=42.5 ad=42.5 ps=294 pd=294
 
 * pmos cascodes in their own wells
 xmca o1a vbpc na na sky130_fd_pr__pfet_01v8 w=60 l=0.5 as=17.4 ad=17.4 ps=120.6 pd=120.6
