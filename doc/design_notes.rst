@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each failure met while the first cut was designed, with its cause and fix. Figures come from
+schematic simulations at the corner named.
+
+Detector and error amplifier
+----------------------------
+
+Start from cm = 0 held the outputs low (tt)
+   Cause: the 8/1 um NMOS cascode of the first-stage load could not sink the 45 uA of a folding
+   source with its gate bias, so with every squarer off the first-stage outputs rose and the second
+   stage held both outputs at vss. Fix: 24/1 um cascode with a 8/1 um replica, so the load sinks
+   more than the source current at full CMFB drive.
+
+Start held low at ss 85 C
+   Cause: 0.1 V of load degeneration left the load unable to sink the source current at the high
+   resistor corner. Fix: 50 mV of degeneration (3.3 kohm).
+
+Latch with cm near vdd (ss 85 C)
+   Cause: once the squarers take the whole source current, na and nb collapse and the drain-to-well
+   diodes of the source-tied PMOS cascodes hold o1a and o1b near na, so a pull-up on the first-stage
+   outputs cannot act. Fix: a detector on the CMFB output (the load gate falls when the load is nearly
+   starved) turns on two NMOS devices that pull outp and outn down; they leak only in sub-threshold
+   in normal operation.
+
+Negative latch not released (ss -40 C)
+   Cause: the polarity clamp was limited to about 7 uA by a 100 kohm source resistor, less than the
+   first-stage current that drives the wrong way. Fix: 20 kohm.
+
+Ringing at 2 to 3 MHz at 400 fF (ff -40 C, ss -40 C)
+   Cause, first part: a 5 kohm Miller nulling resistor. Fix: 20 kohm. Cause, second part: with
+   45 uA sources the folded current fell to 3.6 uA at the 2 MHz peaks at ss -40 C, and a 5 %
+   wider Cc then cut it off (the linearity run gave 67 mV pp of ripple and a reversed fold current).
+   Fix: 55 uA sources, so 25 uA folds; the least folded current at 400 fF is then above 12 uA at
+   every corner.
+
+Proportional CMFB path
+   A 30 uA differential pair feeding the first-stage outputs directly, tried to beat the squarers'
+   common-mode gain, made the tt 400 fF run ring. It was removed; the CMFB is an integrating
+   amplifier on the load gates with a 100 kohm, 5 pF zero.
+
+Coupling capacitor below five gate capacitances at ff
+   Cause: 12 pF gives 10.70 pF at the low cap corner against 5 Cox W L = 11.05 pF with the ff oxide
+   (4.0 nm). Fix: 12.6 pF (79.2 um square), 11.18 pF at the low cap corner.
+
+Other blocks
+------------
+
+Charge amplifier fold current 9 uA instead of 20 uA
+   Cause: a mirror made of one narrow and one wide PMOS, whose ratio the width dependence of the
+   model moved by 10 %, and a drain-voltage difference between the diode and the sources. Fix: unit
+   devices for every ratio and a cascode copy on the diode branch.
+
+Charge amplifier tail out of room at vdd/2
+   Cause: the input pair needs 0.72 to 0.75 V of vgs at ss -40 C. Fix: output common mode at
+   0.55 vdd and a wide, short input pair in weak inversion.
+
+Charge amplifier loop gain 26.5 at 1 MHz (tt)
+   Cause: the PMOS sources sat at the edge of triode. Fix: 0.3 V across them, wider cascodes and
+   130 uA per input device.
+
+Filter offset 0.82 mV sigma
+   Cause: the cascodes' vsg mismatch appears across the folding resistors. Fix: larger cascodes,
+   input pair and folding resistors, degenerated mirror (0.33 mV over 30 seeds).
+
+Filter corner and Q
+   Cause: RC moves about 30 % between ss 85 C and ff -40 C, so 150 kHz with Q = 0.7 misses 40 dB at
+   2 MHz at ff -40 C or 8 us settling at ss 85 C. Fix: 106 kHz and Q near 0.6 at tt.
+
+Bias mirror error of 12 %
+   Cause: a 1.07/16 um NFET mirroring a tenth of the replica suffers the narrow-width effect. Fix: a
+   series stack of identical replica units.
+
+Benches
+-------
+
+- ngspice does not substitute a control variable inside ``alterparam dcap=${level}f``, so dC is a
+  parameter in fF.
+- ``wrdata`` of scalars taken in a transient plot repeats them for every time point, and
+  ``shell echo ... >> file`` wrote nothing under the sign-off tool, so the benches echo
+  ``level ...`` lines into their log, which the measurement script reads.
+- The sign-off tool renumbers the devices of cells, so device currents cannot be probed. The
+  folded current is read from the load degeneration voltage over a bench copy of that resistor.
+- Two ``signoff sim`` runs of one bench at once share a run folder and clobber each other.
