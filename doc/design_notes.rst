@@ -83,3 +83,6 @@ Benches
 - The sign-off tool renumbers the devices of cells, so device currents cannot be probed. The
   folded current is read from the load degeneration voltage over a bench copy of that resistor.
 - Two ``signoff sim`` runs of one bench at once share a run folder and clobber each other.
+- The step bench's operating point converges only through ngspice's transient fallback, because
+  the switched 200 fF arm has no DC path while its switch is off. The run settles before the step
+  at 60 us, and the node is left as it is.
