@@ -3,7 +3,7 @@
 * coupling and gate bias of the input squarers
 xccp vp gp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2   ; 12.6 pF, over 5 Cox W L of a squarer at the low cap corner and ff oxide
 xccn vn gn sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
-xrbp cm gp vss sky130_fd_pr__res_high_po w=0.35 l=430   ; 400 kohm, 5.4 us with Cc and Cgg
+xrbp cm gp vss sky130_fd_pr__res_high_po w=0.35 l=430   ; 400 kohm, 5.6 us with Cc and Cgg
 xrbn cm gn vss sky130_fd_pr__res_high_po w=0.35 l=430
 
 xcore vss gp gn outp outn cm na nb detcore

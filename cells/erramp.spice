@@ -23,7 +23,7 @@ xmbc vbpc vbpc sbc sbc sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.6 
 xmnbc vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * nmos cascode load, gates from the cmfb
-xmnca o1a vbnc xa vss sky130_fd_pr__nfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58   ; sinks over 45 uA at full cmfb drive, so a start from cm = 0 unlatches
+xmnca o1a vbnc xa vss sky130_fd_pr__nfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58   ; sinks more than a source at full cmfb drive, so a start from cm = 0 unlatches
 xmncb o1b vbnc xb vss sky130_fd_pr__nfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xmnla xa vcmfb la vss sky130_fd_pr__nfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
 xmnlb xb vcmfb lb vss sky130_fd_pr__nfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
