@@ -40,6 +40,12 @@ Proportional CMFB path
    common-mode gain, made the tt 400 fF run ring. It was removed; the CMFB is an integrating
    amplifier on the load gates with a 100 kohm, 5 pF zero.
 
+Common-mode loop could not be opened in a bench
+   Cause: the CMFB sense resistors and the CMFB amplifier sat on one internal net of the error
+   amplifier, so no bench could open the loop where the squarer path stays inside it. Fix: the
+   error amplifier brings out the sense node (cms) and the CMFB input (cmi) as two ports, which the
+   detector joins and the loop bench opens with Tian injection.
+
 Coupling capacitor below five gate capacitances at ff
    Cause: 12 pF gives 10.70 pF at the low cap corner against 5 Cox W L = 11.05 pF with the ff oxide
    (4.0 nm). Fix: 12.6 pF (79.2 um square), 11.18 pF at the low cap corner.
