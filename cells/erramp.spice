@@ -27,7 +27,7 @@ xmnca o1a vbnc xa vss sky130_fd_pr__nfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 
 xmncb o1b vbnc xb vss sky130_fd_pr__nfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xmnla xa vcmfb la vss sky130_fd_pr__nfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
 xmnlb xb vcmfb lb vss sky130_fd_pr__nfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xrla la vss vss sky130_fd_pr__res_high_po w=5 l=50   ; 50 mV, so the load still sinks 45 uA at ss 85 C
+xrla la vss vss sky130_fd_pr__res_high_po w=5 l=50   ; 50 mV, so the load still sinks a source current at ss 85 C
 xrlb lb vss vss sky130_fd_pr__res_high_po w=5 l=50
 
 * nmos cascode gate replica
