@@ -1,41 +1,57 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+# the Python that has the klayout module (set on this machine)
+PYTHON_EXE ?= $(error PYTHON_EXE is not set: it names the Python with the klayout module)
 CONFIG = signoff/dumlaw.toml
+CORE = signoff/detcore.toml
 CROSSED = sf fs ss_rc_low ff_rc_high ff_hot_low_supply ss_cold_high_supply
 SURVEY = bias ca_loop filter_loop filter_sweep det_loop channel
 
-.PHONY: channel test pytest signoff mismatch300 crossed settle-levels psrr
+.PHONY: channel layout layout-png test pytest signoff mismatch300 crossed settle-levels psrr
 
 # the main job: the whole channel at 200 fF, typical corner
-channel:
+channel: layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# the drawn detector core (GDS in build/, never committed)
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/detcore.py build/gds/detcore.gds
+
+# the committed picture of the core, generated from that GDS
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/detcore.gds doc/img/detcore_layout.png
 
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# both configurations: the drawn core alone, then the channel with the core extracted
+signoff: layout
+	status=0; \
+	$(SIGNOFF) run $(CORE) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 # records kept by hand in the docs, each with its date
 
-mismatch300:
+mismatch300: layout
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 300
 
 # each block's shortest bench at the crossed corners
-crossed:
+crossed: layout
 	for bench in $(SURVEY); do for corner in $(CROSSED); do \
 	  $(SIGNOFF) sim corners/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench-$$corner || exit 1; \
 	done; done
 
 # settling time of falls from 400 fF against the final level
-settle-levels:
+settle-levels: layout
 	$(SIGNOFF) sim sweeps/sweeps.toml settle_levels --corner tt --out build/sweeps/settle-tt
 	$(SIGNOFF) sim sweeps/sweeps.toml settle_levels --corner ss_hot --out build/sweeps/settle-ss_hot
 
 # output tone against a 10 mV supply tone, 10 kHz to 1 MHz
-psrr:
+psrr: layout
 	for corner in tt ss_hot ff_hot; do \
 	  $(SIGNOFF) sim sweeps/sweeps.toml psrr --corner $$corner --out build/sweeps/psrr-$$corner >/dev/null || exit 1; \
 	  grep -h '^psrr' build/sweeps/psrr-$$corner/spec/psrr/$$corner/run.log | sed "s/^/$$corner /"; \

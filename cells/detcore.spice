@@ -1,12 +1,12 @@
 .subckt detcore vss gp gn outp outn cm na nb
 
 * input squarers
-xmp1 na gp vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58   ; 256 um2 for matching, W/L=1 keeps I near 15 uA
-xmp2 na gn vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmp1 na gp vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=2.32 ad=4.64 ps=16.29 pd=32.58   ; 256 um2 for matching, W/L=1 keeps I near 15 uA
+xmp2 na gn vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=2.32 ad=4.64 ps=16.29 pd=32.58
 
 * feedback squarers
-xmf1 nb fp vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmf2 nb fn vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmf1 nb fp vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=2.32 ad=4.64 ps=16.29 pd=32.58
+xmf2 nb fn vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=2.32 ad=4.64 ps=16.29 pd=32.58
 
 * divider outp-r1-fp-r2-cm-r2-fn-r1-outn, 10 kohm units
 * units are 1.41 um wide so that the halves match to about 0.1 %
@@ -37,10 +37,4 @@ xr1n3 n3 n2 vss sky130_fd_pr__res_high_po w=1.41 l=42
 xr1n2 n2 n1 vss sky130_fd_pr__res_high_po w=1.41 l=42
 xr1n1 n1 outn vss sky130_fd_pr__res_high_po w=1.41 l=42
 
-* wire estimates
-cw_na na vss 15f   ; estimate
-cw_nb nb vss 15f   ; estimate
-cw_fp fp vss 10f   ; estimate
-cw_fn fn vss 10f   ; estimate
-cw_cm cm vss 10f   ; estimate
 .ends detcore
