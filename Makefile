@@ -7,7 +7,7 @@ CORE = signoff/detcore.toml
 CROSSED = sf fs ss_rc_low ff_rc_high ff_hot_low_supply ss_cold_high_supply
 SURVEY = bias ca_loop filter_loop filter_sweep det_loop channel
 
-.PHONY: channel layout layout-png test pytest signoff mismatch300 crossed settle-levels psrr
+.PHONY: channel layout layout-png model test pytest signoff mismatch300 crossed settle-levels psrr
 
 # the main job: the whole channel at 200 fF, typical corner
 channel: layout
@@ -17,6 +17,11 @@ channel: layout
 layout:
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/detcore.py build/gds/detcore.gds
+
+# the behavioural model of the channel
+model:
+	mkdir -p build/model
+	openvaf model/dumlaw.va -o build/model/dumlaw.osdi
 
 # the committed picture of the core, generated from that GDS
 layout-png: layout
