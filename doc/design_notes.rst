@@ -264,3 +264,58 @@ its own.
    * - channel
      - 200 fF output 198.0 (ss, res and cap low) to 207.4 mV (ff, res and cap high), -2.6 to
        +2.0 % of tt; power 1016 to 1281 uW
+
+Detector core layout
+--------------------
+
+The core (the four squarers and the 26-unit divider) is drawn by ``layout/detcore.py`` with
+klayout.db and judged by its own configuration, ``signoff/detcore.toml``: Magic's full rules and
+the kit's KLayout deck (on one thread), Magic's capacitance-only extraction and netgen's match.
+Area 5435 um2 (the configuration's figure ``detcore.area_um2``). The channel's configuration names
+the same GDS for detcore, so every bench that holds the detector simulates the extracted core.
+
+The quad has two rows, each one diffusion with the source shared in the middle: Mp1 and Mf1 on
+top, Mf2 and Mp2 below, so each pair lies on a diagonal with its centroid at the quad's centre.
+The gates are contacted on the rows' outer sides only, and the drains meet through the channel
+between the rows: na on a met2 track, nb on met3 where it crosses na. The divider's outp half
+takes the even places of the 26, the outn half the odd ones, with a dummy strip on vss at each
+end; each half's four R2 units have the centroid of its nine R1 units (place 12 for the outp half,
+13 for the outn half), and the outn half is the outp half turned by 180 degrees, links and tracks
+included, so the halves see the same heads, stubs and met2 tracks. Only cm (joined past the right
+dummy) and the two leads to the feedback gates break that turn.
+
+Extracted wire capacitance, summed over each net's coupling (build/extracted/detcore.spice of
+``signoff extract signoff/detcore.toml detcore``, 2026-12-20): na 10.6, nb 11.4, fp 19.5, fn 15.9,
+cm 13.4, gp 8.6, gn 9.3 fF, against the 15, 15, 10, 10 and 10 fF that the schematic had estimated
+for na, nb, fp, fn and cm. The estimates were removed from ``cells/detcore.spice``.
+
+The whole run with the core extracted (``signoff run signoff/dumlaw.toml``, 2026-12-20) moved
+most figures by less than 0.2 % against the last run with the estimated loads: out200 203.19 mV
+at tt against 203.32, 201.15 to 204.17 mV over the corners. Two moved more. The mismatch row
+read 2.99 % against 3.30 %, because the extracted devices carry other instance names and so draw
+other random values over the same 30 seeds (30 seeds estimate sigma within about 13 %). The least
+output during the 600 to 100 fF recovery at ff -40 C fell from 75.9 to 41.7 mV (limit 0 mV). That
+figure is the bottom of a fast transient in which the squarer gates' mean sits a few mV below cm
+(the gate-swing rectification noted under the overload rows), so it reacts to the extra 5 to
+10 fF on fp and fn. Its source was not isolated further.
+
+Failures met while drawing, each with its cause and fix:
+
+- Contacts on a shared ring side. The divider's tap ring shares its left side with the quad
+  ring's right side, and both first placed their licons and mcons there, at different offsets.
+  Cause: two contact columns on one 0.17 um tap merged into wide cuts (KLayout licon.2, ct.1_b,
+  ct.2; Magic licon.2 and mcon.2, 114 to 216 places). Fix: the quad ring leaves the shared side's
+  contacts to the divider ring.
+- Latch-up distance (LU.2). With taps only on the ring, the middle of each 16 um row lay more
+  than 15 um from a p-tap (Magic, two places at the quad's centre line). Fix: a p-tap across the
+  channel between the rows, joined to the ring and to the shared sources. The planted layout
+  fault (``tests/faults/channel_tap_dropped.patch``) takes it out again and is caught by DRC.
+- The core bench's first cut drove the divider ends through 2 kohm; the divider's 0.77 uA dropped
+  1.5 mV across it, so the feedback gates swung 1.5 % less than the input gates and the bench read
+  -3.0 % of pair imbalance that was not in the core. The error amplifier holds outp and outn
+  inside its own loop, so the bench now drives them directly: 0.000 % extracted, 3e-8 % on the
+  schematic at tt.
+- No failure, noted for the record: Magic extracts the 1.41 um strips as
+  ``sky130_fd_pr__res_high_po_1p41`` with l = 42 um for a drawn body of 42 um between the heads
+  (drawn as the kit's own generator draws them), and netgen equates that with the schematic's
+  generic ``sky130_fd_pr__res_high_po`` w = 1.41, so the schematic keeps the generic name.
