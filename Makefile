@@ -6,8 +6,9 @@ CONFIG = signoff/dumlaw.toml
 CORE = signoff/detcore.toml
 CROSSED = sf fs ss_rc_low ff_rc_high ff_hot_low_supply ss_cold_high_supply
 SURVEY = bias ca_loop filter_loop filter_sweep det_loop channel
+SWEEPS_OUT ?= build/sweeps
 
-.PHONY: channel layout layout-png test pytest signoff mismatch300 crossed settle-levels psrr
+.PHONY: channel layout layout-png test pytest signoff mismatch300 crossed settle-levels psrr noise
 
 # the main job: the whole channel at 200 fF, typical corner
 channel: layout
@@ -55,4 +56,18 @@ psrr: layout
 	for corner in tt ss_hot ff_hot; do \
 	  $(SIGNOFF) sim sweeps/sweeps.toml psrr --corner $$corner --out build/sweeps/psrr-$$corner >/dev/null || exit 1; \
 	  grep -h '^psrr' build/sweeps/psrr-$$corner/spec/psrr/$$corner/run.log | sed "s/^/$$corner /"; \
+	done
+
+# output noise from .noise with the detector linearized at 200 fF, the tone check of its two
+# linearized paths, and the channel's own 200 fF output for the operating point
+noise: layout
+	mkdir -p $(SWEEPS_OUT)
+	for corner in tt ss_hot ff_cold; do \
+	  out=$(SWEEPS_OUT)/noise-$$corner; \
+	  $(SIGNOFF) sim sweeps/sweeps.toml noise noise_tones channel --corner $$corner --out $$out > $$out.log || exit 1; \
+	  grep '^row' $$out.log; \
+	  for bench in noise noise_tones channel; do \
+	    grep -h -E '^[a-z0-9_]+ = ' $$out/spec/$$bench/$$corner/run.log | sed "s/^/$$corner $$bench /"; \
+	  done; \
+	  sed "s/^/$$corner /" $$out/spec/noise/$$corner/post.log; \
 	done
