@@ -1,0 +1,1 @@
+"""Behavioural model of the channel: block simulations, parameter fit and the agreement run."""
