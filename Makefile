@@ -11,7 +11,7 @@ SWEEPS_OUT ?= build/sweeps
 .PHONY: channel layout layout-png model test pytest signoff mismatch300 crossed settle-levels psrr noise
 
 # the main job: the whole channel at 200 fF, typical corner
-channel: layout
+channel: layout model
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
 # the drawn detector core (GDS in build/, never committed)
@@ -34,7 +34,7 @@ pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # both configurations: the drawn core alone, then the channel with the core extracted
-signoff: layout
+signoff: layout model
 	status=0; \
 	$(SIGNOFF) run $(CORE) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \

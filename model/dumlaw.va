@@ -23,6 +23,7 @@ module dumlaw_model(vdd, vss, inp, inn, iref, vout, vcm);
     parameter real f0 = 106e3 from (0:inf);
     parameter real qf = 0.6 from (0:inf);
     parameter real vos = 0;
+    parameter real dcm = 0;                    // detector output common mode (cm) against vcm
     parameter real vcm0 = 0.85 from (0:inf);
     parameter real rout = 100 from (0:inf);
     parameter real idd = 0;
@@ -59,11 +60,11 @@ module dumlaw_model(vdd, vss, inp, inn, iref, vout, vcm);
         rate = gl * (ka * ka * v * v + e0 - V(vo, vss) * V(vo, vss) + clamp);
         I(vo, vss) <+ ddt(cm_scale * V(vo, vss)) - cm_scale * rate;
 
-        // sallen-key filter, two states
+        // sallen-key filter on outp - vcm = Vo + dcm, two states
         w0 = 2 * `M_PI * f0;
         I(flt_1, vss) <+ ddt(cs_scale * V(flt_1, vss)) - cs_scale * w0 * V(flt_2, vss);
         I(flt_2, vss) <+ ddt(cs_scale * V(flt_2, vss))
-                         - cs_scale * w0 * (V(vo, vss) - V(flt_1, vss) - V(flt_2, vss) / qf);
+                         - cs_scale * w0 * (V(vo, vss) + dcm - V(flt_1, vss) - V(flt_2, vss) / qf);
 
         // outputs
         I(vout, vss) <+ (V(vout, vss) - (vcm0 + V(flt_1, vss) + vos)) / rout;

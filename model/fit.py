@@ -9,7 +9,7 @@ CARRIER = 1e6
 PERIOD = 1 / CARRIER
 STEP_PERIODS = 20
 STEP_FIRST_FIT = 2
-PARAMETERS = ("cf", "rf", "eps_ca", "ka", "e0", "gl", "f0", "qf", "vos", "vcm0", "vx")
+PARAMETERS = ("cf", "rf", "eps_ca", "ka", "e0", "gl", "dcm", "f0", "qf", "vos", "vcm0", "vx")
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 
@@ -97,6 +97,15 @@ def detector_law(found):
                            f"({early:g} V, then {out:g} V)")
         pairs.append((peak, out))
     return square_law(*pairs)
+
+
+def common_mode_offset(found):
+    """cm - vcm at the 200 fF level: the mean of the two levels, whose amplitudes bracket it."""
+    offsets = [number("detector_law", found, f"cm_offset_{level}") for level in ("low", "high")]
+    for offset in offsets:
+        if abs(offset) > 0.05:
+            raise FitError(f"block detector_law: cm - vcm = {offset:g} V is out of range")
+    return sum(offsets) / 2
 
 
 def exponential_fit(times, values):
@@ -213,10 +222,11 @@ def parameters(logs):
     cf, rf = feedback(block("feedback"))
     eps_ca, vx = charge_amplifier(block("chargeamp"), cf, rf)
     ka, e0 = detector_law(block("detector_law"))
+    dcm = common_mode_offset(block("detector_law"))
     gl, _ = detector_step(block("detector_step"))
     f0, qf, vos = filter_block(block("filter"))
     vcm0 = bias(block("bias"))
-    values = {"cf": cf, "rf": rf, "eps_ca": eps_ca, "ka": ka, "e0": e0, "gl": gl,
+    values = {"cf": cf, "rf": rf, "eps_ca": eps_ca, "ka": ka, "e0": e0, "gl": gl, "dcm": dcm,
               "f0": f0, "qf": qf, "vos": vos, "vcm0": vcm0, "vx": vx}
     return {name: values[name] for name in PARAMETERS}
 

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 from model.fit import FitError, figures, number, parameters
 
@@ -17,6 +18,19 @@ FAILURE = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|fatal", re
 
 class RunError(Exception):
     pass
+
+
+def compiled_model():
+    """The OSDI file that the configuration's [spice] osdi names; the deck loads it itself."""
+    config = os.path.join(ROOT, "signoff", "dumlaw.toml")
+    with open(config, "rb") as handle:
+        paths = tomllib.load(handle).get("spice", {}).get("osdi", [])
+    if len(paths) != 1:
+        raise RunError(f"signoff/dumlaw.toml names {len(paths)} osdi files, the model bench expects one")
+    path = os.path.join(ROOT, paths[0])
+    if not os.path.isfile(path):
+        raise RunError(f"{paths[0]} is missing; run 'make model' (OpenVAF) first")
+    return path
 
 
 def environment(name):
@@ -76,8 +90,9 @@ def main():
     if not os.path.exists(MODEL_BODY):
         raise RunError("model/channel.sp does not exist, so the model cannot be run against the transistors")
     assignments = " ".join(f"{name}={value:.9g}" for name, value in values.items())
+    load = f".control\npre_osdi {compiled_model()}\n.endc\n"
     model = simulate("model", f"dumlaw model channel at 200 fF, {corner}", [header],
-                     f".param {assignments}\n" + body(MODEL_BODY), folder)
+                     load + f".param {assignments}\n" + body(MODEL_BODY), folder)
     transistors = simulate("transistors", f"dumlaw channel at 200 fF, {corner}", [header, netlist],
                            body(TRANSISTOR_BODY), folder)
     out_model = number("model", figures(model), "out200_mv")

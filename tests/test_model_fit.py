@@ -18,6 +18,7 @@ E0 = -8e-5
 TAU = 2.2e-6
 F0 = 126e3
 QF = 0.61
+DCM = {"low": -1.0e-3, "high": -2.0e-3}
 
 
 def log(values):
@@ -33,7 +34,8 @@ def law_figures(ka=KA, e0=E0, peaks=(0.05, 0.15)):
     values = {}
     for level, peak in zip(("low", "high"), peaks):
         out = math.sqrt(ka ** 2 * peak ** 2 / 2 + e0)
-        values.update({f"vpk_{level}": peak, f"vo_{level}": out, f"vo_{level}_early": out * (1 - 1e-5)})
+        values.update({f"vpk_{level}": peak, f"vo_{level}": out, f"vo_{level}_early": out * (1 - 1e-5),
+                       f"cm_offset_{level}": DCM[level]})
     return values
 
 
@@ -116,7 +118,7 @@ def test_all_parameters_from_block_logs():
     values = parameters(block_logs())
     assert tuple(values) == PARAMETERS
     expected = {"cf": CF, "rf": RF, "eps_ca": EPS, "ka": KA, "e0": E0, "f0": F0, "qf": QF,
-                "vos": -2.7e-4, "vcm0": 0.875, "vx": 0.836}
+                "vos": -2.7e-4, "vcm0": 0.875, "vx": 0.836, "dcm": -1.5e-3}
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, rel=1e-4), name
     assert values["gl"] == pytest.approx(1 / (2 * TAU * 0.20995), rel=1e-3)
