@@ -8,7 +8,7 @@ CROSSED = sf fs ss_rc_low ff_rc_high ff_hot_low_supply ss_cold_high_supply
 SURVEY = bias ca_loop filter_loop filter_sweep det_loop channel
 SWEEPS_OUT ?= build/sweeps
 
-.PHONY: channel layout layout-png model test pytest signoff mismatch300 crossed settle-levels psrr noise
+.PHONY: channel layout layout-png model test pytest signoff mismatch300 crossed settle-levels psrr noise model-dc model-temp
 
 # the main job: the whole channel at 200 fF, typical corner
 channel: layout model
@@ -76,3 +76,20 @@ noise: layout
 	  done; \
 	  sed "s/^/$$corner /" $$out/spec/noise/$$corner/post.log; \
 	done
+
+# the model from 0 to 400 fF in 5 fF steps at each corner, transistors at 50, 200 and 400 fF
+CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+model-dc: layout model
+	mkdir -p $(SWEEPS_OUT)
+	$(SIGNOFF) sim sweeps/sweeps.toml model_dc --corner $(CORNERS) --out $(SWEEPS_OUT)/model_dc \
+	  > $(SWEEPS_OUT)/model_dc.log || exit 1
+	grep "^model_dc" $(SWEEPS_OUT)/model_dc.log
+
+# the model at 200 fF from -40 to 85 C in 5 C steps at three supplies, parameters from block
+# simulations at each point, transistors at -40 C 1.62 V, 25 C 1.8 V and 85 C 1.98 V
+TEMPS = -40,-35,-30,-25,-20,-15,-10,-5,0,5,10,15,20,25,30,35,40,45,50,55,60,65,70,75,80,85
+model-temp: layout model
+	mkdir -p $(SWEEPS_OUT)
+	$(SIGNOFF) sim sweeps/sweeps.toml model_temp --corner tt --at temp=$(TEMPS) --at vdd=1.62,1.8,1.98 \
+	  --out $(SWEEPS_OUT)/model_temp > $(SWEEPS_OUT)/model_temp.log || exit 1
+	grep "^model_temp" $(SWEEPS_OUT)/model_temp.log

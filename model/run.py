@@ -1,4 +1,5 @@
 """The model bench: block decks, parameter fit, then the model and the transistors at 200 fF."""
+import argparse
 import os
 import re
 import subprocess
@@ -11,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = ("feedback", "chargeamp", "detector_law", "detector_step", "filter", "bias")
 MODEL_BODY = os.path.join(ROOT, "model", "channel.sp")
 TRANSISTOR_BODY = os.path.join(ROOT, "model", "channel_transistors.sp")
+SWEEP_BODY = os.path.join(ROOT, "model", "sweep_dc.sp")
 
 # ngspice -b can exit 0 after a failed measure or an unknown vector, so its log is read too
 FAILURE = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|fatal", re.IGNORECASE)
@@ -69,7 +71,100 @@ def simulate(name, title, includes, text, folder):
     return result
 
 
-def main():
+def options(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m model.run", description=__doc__)
+    parser.add_argument("--dc", metavar="START:STOP:STEP",
+                        help="also sweep the model over dC in fF, into dc_sweep.csv")
+    parser.add_argument("--check", metavar="FF,FF,...",
+                        help="with --dc: the dC points at which the transistors run too")
+    parser.add_argument("--transistors-at", metavar="TEMP:VDD,...",
+                        help="run the transistors at 200 fF only at these temperatures and supplies")
+    parsed = parser.parse_args(arguments)
+    if parsed.check and not parsed.dc:
+        parser.error("--check needs --dc")
+    return parsed
+
+
+def levels(text):
+    try:
+        start, stop, step = (float(part) for part in text.split(":"))
+    except ValueError:
+        raise RunError(f"--dc {text!r} is not START:STOP:STEP")
+    if not (step > 0 and stop >= start >= 0):
+        raise RunError(f"--dc {text!r} is not an increasing range of dC")
+    count = int(round((stop - start) / step)) + 1
+    return [start + index * step for index in range(count)]
+
+
+def label(level):
+    return f"{level:g}".replace(".", "p")
+
+
+RUN = """alterparam dcap = {level:g}
+reset
+tran 20n 600u 0 20n
+let vo = v(vout)-v(vcm)
+meas tran out avg vo from=580u to=600u
+let out_mv = 1000*out
+echo out_{label}_mv = $&out_mv
+"""
+
+
+def transistor_point(level):
+    text = body(TRANSISTOR_BODY)
+    if ".param dcap=200" not in text:
+        raise RunError("model/channel_transistors.sp no longer sets .param dcap=200")
+    return text.replace(".param dcap=200", f".param dcap={level:g}").replace("tran 10n 100u", "tran 10n 200u") \
+        .replace("from=90u to=100u", "from=190u to=200u")
+
+
+def here(points):
+    """True when this run's temperature and supply are among TEMP:VDD points."""
+    temperature = float(environment("SIGNOFF_TEMP"))
+    supply = float(environment("SIGNOFF_VDD"))
+    for point in points.split(","):
+        try:
+            want_temperature, want_supply = (float(part) for part in point.split(":"))
+        except ValueError:
+            raise RunError(f"--transistors-at point {point!r} is not TEMP:VDD")
+        if abs(want_temperature - temperature) < 1e-6 and abs(want_supply - supply) < 1e-6:
+            return True
+    return False
+
+
+def sweep(values, header, netlist, folder, corner, span, checks):
+    assignments = " ".join(f"{name}={value:.9g}" for name, value in values.items())
+    load = f".control\npre_osdi {compiled_model()}\n.endc\n"
+    points = levels(span)
+    runs = "".join(RUN.format(level=level, label=label(level)) for level in points)
+    text = body(SWEEP_BODY).replace("{RUNS}", runs)
+    result = figures(simulate("sweep", f"dumlaw model dc sweep, {corner}", [header],
+                              load + f".param {assignments}\n" + text, folder))
+    outputs = [number("sweep", result, f"out_{label(level)}_mv") for level in points]
+    with open(os.path.join(folder, "dc_sweep.csv"), "w") as handle:
+        handle.write("dcap_ff,out_model_mv\n")
+        for level, output in zip(points, outputs):
+            handle.write(f"{level:g},{output:.6g}\n")
+    print(f"dc_points = {len(points)}")
+    worst = 0.0
+    for check in (float(part) for part in checks.split(",")) if checks else []:
+        if check not in points:
+            raise RunError(f"--check {check:g} fF is not a point of the sweep")
+        tr = number(f"transistors_{label(check)}", figures(simulate(
+            f"transistors_{label(check)}", f"dumlaw channel at {check:g} fF, {corner}", [header, netlist],
+            transistor_point(check).replace("out200", "out"), folder)), "out_mv")
+        model_value = outputs[points.index(check)]
+        difference = 100 * (model_value - tr) / tr
+        worst = max(worst, abs(difference))
+        print(f"out_tr_{label(check)}_mv = {tr:.6g}")
+        print(f"out_model_{label(check)}_mv = {model_value:.6g}")
+        print(f"diff_{label(check)}_pct = {difference:.6g}")
+    if checks:
+        print(f"diff_worst_pct = {worst:.6g}")
+
+
+def main(arguments=None):
+    parsed = options(sys.argv[1:] if arguments is None else arguments)
     folder = environment("SIGNOFF_DIR")
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -86,6 +181,10 @@ def main():
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
 
+    if parsed.dc:
+        sweep(values, header, netlist, folder, corner, parsed.dc, parsed.check)
+        return
+
     # model and transistors at 200 fF, each in a run of its own
     if not os.path.exists(MODEL_BODY):
         raise RunError("model/channel.sp does not exist, so the model cannot be run against the transistors")
@@ -93,13 +192,15 @@ def main():
     load = f".control\npre_osdi {compiled_model()}\n.endc\n"
     model = simulate("model", f"dumlaw model channel at 200 fF, {corner}", [header],
                      load + f".param {assignments}\n" + body(MODEL_BODY), folder)
+    out_model = number("model", figures(model), "out200_mv")
+    print(f"out200_model_mv = {out_model:.6g}")
+    if parsed.transistors_at and not here(parsed.transistors_at):
+        return
     transistors = simulate("transistors", f"dumlaw channel at 200 fF, {corner}", [header, netlist],
                            body(TRANSISTOR_BODY), folder)
-    out_model = number("model", figures(model), "out200_mv")
     out_transistors = number("transistors", figures(transistors), "out200_mv")
     if not out_transistors > 0:
         raise FitError(f"block transistors: out200_mv = {out_transistors:g} is not positive")
-    print(f"out200_model_mv = {out_model:.6g}")
     print(f"out200_tr_mv = {out_transistors:.6g}")
     print(f"err200_pct = {100 * abs(out_model - out_transistors) / out_transistors:.6g}")
 

@@ -192,3 +192,25 @@ def test_driver_outside_signoff_fails_plainly():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_sweep_levels_known_answer():
+    from model.run import levels
+    assert levels("0:400:5")[:3] == [0, 5, 10]
+    assert len(levels("0:400:5")) == 81
+    assert levels("0:400:5")[-1] == pytest.approx(400)
+
+
+@pytest.mark.parametrize("text", ["0:400", "400:0:5", "0:400:-5", "a:b:c"])
+def test_sweep_levels_garbled_fail(text):
+    from model.run import RunError, levels
+    with pytest.raises(RunError, match="--dc"):
+        levels(text)
+
+
+def test_transistor_points_need_temperature_and_supply(monkeypatch):
+    from model.run import here
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
+    assert here("-40:1.62,85:1.98")
+    assert not here("-40:1.62,25:1.8")
