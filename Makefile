@@ -8,7 +8,7 @@ CROSSED = sf fs ss_rc_low ff_rc_high ff_hot_low_supply ss_cold_high_supply
 SURVEY = bias ca_loop filter_loop filter_sweep det_loop channel
 SWEEPS_OUT ?= build/sweeps
 
-.PHONY: channel layout layout-png model test pytest signoff mismatch300 crossed settle-levels psrr noise model-dc model-temp
+.PHONY: channel layout layout-png model test pytest signoff mismatch300 crossed settle-levels psrr noise model-dc model-temp step-record plots
 
 # the main job: the whole channel at 200 fF, typical corner
 channel: layout model
@@ -42,8 +42,9 @@ signoff: layout model
 
 # records kept by hand in the docs, each with its date
 
-mismatch300: layout
-	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 300
+mismatch300: layout model
+	mkdir -p build/records
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 300 --out build/records/mismatch300 > build/records/mismatch300.log
 
 # each block's shortest bench at the crossed corners
 crossed: layout
@@ -93,3 +94,11 @@ model-temp: layout model
 	$(SIGNOFF) sim sweeps/sweeps.toml model_temp --corner tt --at temp=$(TEMPS) --at vdd=1.62,1.8,1.98 \
 	  --out $(SWEEPS_OUT)/model_temp > $(SWEEPS_OUT)/model_temp.log || exit 1
 	grep "^model_temp" $(SWEEPS_OUT)/model_temp.log
+
+# the step bench at tt, kept for the datasheet's step plot
+step-record: layout model
+	$(SIGNOFF) sim $(CONFIG) step --corner tt --out build/records/step-tt > build/records/step-tt.log
+
+# the datasheet's plots from the records above (needs requirements-plots.txt)
+plots:
+	$(PYTHON) tools/plots.py
