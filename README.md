@@ -42,6 +42,18 @@ One leaf block a file in `cells/`; `detector` and `dumlaw` are parents that the 
 | `detector` (parent) | vdd vss vp vn outp outn cm vref ib | detcore, erramp, Cc = 12.6 pF, Rb = 200 kohm |
 | `dumlaw` (parent) | vdd vss inp inn iref vout vcm | bias, chargeamp, detector, filter |
 
+## Behavioural model
+
+`model/dumlaw.va` is a Verilog-A model of the whole channel with the pins of `dumlaw`, compiled by
+OpenVAF and loaded by ngspice as an OSDI device. It holds the charge amplifier's gain with its
+Rf Cf high-pass and loop-gain error, the detector as the integrator that the error amplifier is,
+dVo/dt = gl (ka^2 v^2 + e0 - Vo^2) with ka = a/beta and e0 = E/beta^2, so that the 2 MHz ripple
+comes out of the same equation, the detector's output common mode, and the filter's two poles and
+offset. The bench `model` (`model/run.py`) simulates each block in a short deck at the corner it
+is run at, fits the parameters (`model/fit.py`), runs the model at 200 fF on the same bridge,
+carrier and ADC load as the transistor benches, runs the transistor channel at 200 fF in a run of
+its own, and prints their difference as `err200_pct` (row `model_agreement`).
+
 ## Detector core layout
 
 The detector core (the four squarers and the divider) is drawn by `layout/detcore.py` with
@@ -143,6 +155,12 @@ The project needs these tools, which the machine provides:
 | `make layout` | draws the detector core into build/gds/detcore.gds |
 | `make test` | the test command: pytest on the measurement scripts, the netlists and the contribution tool, then the layout and `signoff run`, whole, on `signoff/detcore.toml` and `signoff/dumlaw.toml` |
 | `make layout-png` | redraws doc/img/detcore_layout.png from the GDS |
+| `make model` | compiles the Verilog-A model with OpenVAF into build/model/dumlaw.osdi |
+| `make model-dc` | the model from 0 to 400 fF in 5 fF steps at each corner, transistors at 50, 200 and 400 fF |
+| `make model-temp` | the model at 200 fF from -40 to 85 C in 5 C steps at 1.62, 1.8 and 1.98 V, parameters from block simulations at each point |
+| `make noise` | the output-noise estimate from .noise at tt, ss 85 C and ff -40 C |
+| `make step-record` | the step bench at tt, kept for the datasheet |
+| `make plots` | the datasheet's plots from those records (needs `requirements-plots.txt`) |
 | `make mismatch300` | the mismatch bench over 300 seeds at tt |
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` |
 | `make settle-levels` | falls from 400 fF to 25 to 300 fF at tt and ss 85 C (`sweeps/sweeps.toml`) |
@@ -150,17 +168,22 @@ The project needs these tools, which the machine provides:
 | `python3 tools/mismatch_contributions.py` | the mismatch contribution table of the design review |
 | `python3 tools/readme_results.py` | rewrites the results table above from the last whole run |
 
-All circuits are SPICE, so there is nothing to compile. `.ci/run` installs what it uses and calls
-`make test`. Simulations run at reltol = 1e-5, because at 1e-4 ngspice's charge error on the
+The circuits are SPICE; the model is compiled by `make model`, and the detector core's GDS is
+drawn by `make layout`, both into build/. `.ci/run` installs what it uses and calls `make test`. Simulations run at reltol = 1e-5, because at 1e-4 ngspice's charge error on the
 Rb-biased squarer gates moved the output by up to 3 % (Design notes, Detector and error amplifier).
 
 ## Open items
 
 `signoff/pending` lists every figure that is not met and every part of the specification that is
 not built: the seeded 50 fF start-up row, which analysis shows out of reach at the specification's
-own mismatch limit and which three recorded attempts left missed, the Verilog-A model and its
-agreement row, and the planted circuit fault that must move a figure of the model. Not run yet: the clamp recovery at 20 fF
-(tt) and 50 fF (ss 85 C) as cases of their own, and the clamp leakage at Vo = +20 mV.
+own mismatch limit and which three recorded attempts left missed. Not run yet: the clamp recovery
+at 20 fF (tt) and 50 fF (ss 85 C) as cases of their own, and the clamp leakage at Vo = +20 mV.
+The output noise, which the specification does not bound, is an open finding of the Design
+review: 2.7 mV rms at tt from 100 Hz to 1 MHz, mostly the charge amplifier's common-mode noise.
+
+Planted faults, each applied to a copy by the sign-off's faults check: `cm_reference_on_vdd`
+(caught by `supply_step_peak`), `cf_sized_for_300mv` (Cf of 1.2 pF, which moves the model's cf and
+fails `out200_most`) and, in the core's configuration, `channel_tap_dropped` (caught by DRC).
 
 Departures from the plan, each kept in the Design notes: the filter corner is 106 kHz with Q
 near 0.6, the charge amplifier's output common mode is taken from ib rather than vdd (one input vgs
