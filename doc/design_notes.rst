@@ -319,3 +319,36 @@ Failures met while drawing, each with its cause and fix:
   ``sky130_fd_pr__res_high_po_1p41`` with l = 42 um for a drawn body of 42 um between the heads
   (drawn as the kit's own generator draws them), and netgen equates that with the schematic's
   generic ``sky130_fd_pr__res_high_po`` w = 1.41, so the schematic keeps the generic name.
+
+Behavioural model
+-----------------
+
+The model (``model/dumlaw.va``) follows the equations of the plan block by block, and its
+parameters come from six short block decks (``model/blocks``) that the bench ``model`` runs at the
+corner it is run at: Cf and Rf from the charge amplifier's feedback network alone, the charge
+amplifier's gain at 1 MHz with its detector load (which gives the loop-gain error eps_ca), the
+detector's static law at 50 and 150 mV a side (ka = a/beta and e0 = E/beta^2), its time constant
+after a 5 % rise (gl), the filter's AC response and offset, and the bias block's vgsq. The
+transistor channel at 200 fF runs in a deck of its own, and nothing of it feeds a parameter.
+
+Failures met while building it, each with its cause and fix:
+
+- The first agreement reached 1.5 % at ss -40 C (0.3 % at tt). Cause: the detector's output
+  common mode cm sits up to 3 mV from vcm (from -3.1 mV at ss -40 C to +2.0 mV at ff 85 C), and
+  the filter, fed from outp alone, passes that offset to the output; no parameter carried it.
+  Fix: a parameter dcm, cm - vcm at the 200 fF level, taken as the mean of the two levels of the
+  static-law deck, whose amplitudes bracket it. Agreement then 0.009 to 0.053 % over the five
+  corners (``signoff sim signoff/dumlaw.toml model``, each corner, 2026-12-20, core extracted).
+- With dcm added to the Verilog-A source but an OSDI file compiled before, ngspice took the
+  unknown instance parameter without a word and the output did not move. ``make model``
+  therefore compiles on every call, and the sign-off target depends on it.
+- A linear polarity clamp left a false DC solution near -10 V when e0 is negative, and the
+  operating point landed on it. The clamp term now grows with the square of the depth below
+  vclamp, faster than Vo^2. e0 is negative at every corner (-8.2e-5 V^2 at tt), so the nominal
+  zero-carrier output sits at the clamp, as on the transistors.
+- ngspice's ``meas avg`` ran each window about 15 ns past its end, which biased the one-period
+  means of the step deck by about 0.1 mV. The block decks resample to a 10 ns grid and average
+  whole periods.
+- The 50 mV level of the static-law deck had not settled at ss 85 C after 60 us (the loop is
+  slow at small levels), so it runs 90 us and the fit refuses a level whose last two 10 us means
+  differ by more than 0.1 %.
