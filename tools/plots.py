@@ -121,7 +121,7 @@ def temperature():
                       f"{100 * (model_value / transistor - 1):+.3f} %")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("Vout at 200 fF (mV)")
-    axis.set_title("Gain against temperature and supply, tt, model (lines) and transistors (+)")
+    axis.set_title("200 fF output, tt: model (lines), transistors (+)")
     axis.legend(fontsize=8)
     axis.grid(True, alpha=0.3)
     fig.tight_layout()
