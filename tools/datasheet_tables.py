@@ -10,6 +10,8 @@ import datetime
 import os
 import sys
 
+from markers import replace_between
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "build", "signoff", "dumlaw")
 DATASHEET = os.path.join(ROOT, "doc", "datasheet.rst")
@@ -99,14 +101,7 @@ def main():
     day = datetime.date.fromtimestamp(os.path.getmtime(report)).isoformat()
     block = [BEGIN, "", f"From ``signoff run signoff/dumlaw.toml``, {day}, at the five corners of the "
              "specification (tt, ss and ff at -40 and 85 C).", ""] + table(values) + ["", END]
-    with open(DATASHEET) as handle:
-        text = handle.read()
-    if BEGIN not in text or END not in text:
-        sys.exit("error: the datasheet has no characteristics markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    with open(DATASHEET, "w") as handle:
-        handle.write(head + "\n".join(block) + tail)
+    replace_between(DATASHEET, BEGIN, END, "\n".join(block))
 
 
 if __name__ == "__main__":

@@ -94,21 +94,21 @@ From `signoff run signoff/dumlaw.toml`, 2026-12-20, verdict OPEN. Every block bu
 | dC step 100 to 300 fF, settled to 1 % | at most 40 | 13.81 | us | ss_hot | 6.34 | 13.81 | met on the schematic | extracted |
 | supply power at 200 fF | at most 1400 | 1151.4 | uW | tt | 1151.4 | 1151.4 | met on the schematic | extracted |
 | charge amplifier and detector at 200 fF, untrimmed | at most 0.04 | 0.029908 | sigma/mean | tt, sigma/mean of 30 samples | 0.029908 | 0.029908 | met on the schematic | extracted |
-| charge amplifier differential loop | at least 50 | 79.395 | deg | ss_cold | 79.395 | 80.214 | met | not in the bench |
-| charge amplifier common-mode feedback | at least 50 | 85.708 | deg | ss_cold | 85.708 | 86.722 | met | not in the bench |
-| detector loop at 400 fF | at least 50 | 98.296 | deg | ff_hot | 98.296 | 105.9 | met on the schematic | extracted |
-| error amplifier common-mode feedback | at least 50 | 71.763 | deg | ss_cold | 71.763 | 86.541 | met on the schematic | extracted |
+| charge amplifier differential loop | at least 50 | 79.447 | deg | ss_cold | 79.447 | 80.363 | met | not in the bench |
+| charge amplifier common-mode feedback | at least 50 | 86.182 | deg | ss_cold | 86.182 | 87.315 | met | not in the bench |
+| detector loop at 400 fF | at least 50 | 97.89 | deg | ff_hot | 97.89 | 105.65 | met on the schematic | extracted |
+| error amplifier common-mode feedback | at least 50 | 71.606 | deg | ss_cold | 71.606 | 86.215 | met on the schematic | extracted |
 | output stage with the 2 pF sampling load | at least 50 | 75.445 | deg | ff_cold | 75.445 | 82.515 | met | not in the bench |
 | supply ramp with 200 fF carrier present, output within 1 % of final | at most 100 | 67.75 | us | ss_hot | 40.24 | 67.75 | met on the schematic | extracted |
 | power-up at zero carrier, then 50 fF applied, output within 1 % of final | at most 100 | 81.24 | us | ss_hot | 29.94 | 81.24 | met on the schematic | extracted |
 | squarer gate overdrive set by the replica bias | at least 250 | 276.56 | mV | ff_cold | 276.56 | 417.14 | met on the schematic | not in the bench |
-| model against transistors, 200 fF output | at most 3 |  | % |  |  |  | not measured | extracted, against the model |
+| model against transistors, 200 fF output | at most 3 | 0.052793 | % | ff_hot | 0.008881 | 0.052793 | met on the schematic | extracted, against the model |
 | least folded-branch current of the error amplifier over the last carrier cycles, 50 to 400 fF | at least 3 | 9.1171 | uA | ss_cold | 9.1171 | 18.03 | met on the schematic | extracted |
 | power-up at zero carrier, then 50 fF applied, over mismatch seeds | at most 100 | 150.01 | us | tt sample 10 | 19.2 | 150.01 | missed on the schematic | extracted |
 | power-up at zero carrier, then 200 fF applied, settled to 1 % of the same part's steady 200 fF output, over mismatch seeds | at most 100 | 16.94 | us | tt sample 10 | 12.2 | 16.94 | met on the schematic | extracted |
 | filter input swept over the detector output range, largest gain error | at most 0.1 | 0.0051491 | % | ss_hot | 0.002577 | 0.0051491 | met on the schematic | not in the bench |
 | least vds - vdsat of every filter device over the input sweep | at least 50 | 79.06 | mV | ss_cold | 79.06 | 134.45 | met on the schematic | not in the bench |
-| least squarer vds at 400 fF less (Vov + 0.1 V) | at least 0 | 712.7 | mV | ss_cold | 712.7 | 712.7 | met on the schematic | extracted |
+| least squarer vds at 400 fF less (Vov + 0.1 V) | at least 0 | 713.14 | mV | ss_cold | 713.14 | 713.14 | met on the schematic | extracted |
 | gate of the folding pmos cascodes at 400 fF | at least 100 | 278.5 | mV | ss_cold | 278.5 | 278.5 | met on the schematic | extracted |
 | levels before and after the 100 to 300 fF step against the deck's own steady 100 and 300 fF runs | at most 2 | 0.07737 | % | ss_hot | 0.0003218 | 0.07737 | met on the schematic | extracted |
 | dC step 300 to 100 fF, settled to 1 % of the step | at most 40 | 29.71 | us | ss_hot | 10.85 | 29.71 | met on the schematic | extracted |
