@@ -2,7 +2,7 @@
 .include {ROOT}/cells/dumlaw.spice
 .include {ROOT}/benches/bridge.inc
 
-.param dcap=200
+.param dcap={DCAP}
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -11,10 +11,10 @@ xdut vdd 0 inp inn iref vout vcm dumlaw
 
 .control
 set num_threads=1
-tran 10n 100u 0 20n
+tran 10n {STOP}u 0 20n
 let vo = v(vout)-v(vcm)
-meas tran out200 avg vo from=90u to=100u
-let out200_mv = 1000*out200
-echo out200_mv = $&out200_mv
+meas tran out avg vo from={FROM}u to={STOP}u
+let out_mv = 1000*out
+echo out_mv = $&out_mv
 .endc
 .end

@@ -12,7 +12,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = ("feedback", "chargeamp", "detector_law", "detector_step", "filter", "bias")
 MODEL_BODY = os.path.join(ROOT, "model", "channel.sp")
 TRANSISTOR_BODY = os.path.join(ROOT, "model", "channel_transistors.sp")
-SWEEP_BODY = os.path.join(ROOT, "model", "sweep_dc.sp")
 
 # ngspice -b can exit 0 after a failed measure or an unknown vector, so its log is read too
 FAILURE = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|fatal", re.IGNORECASE)
@@ -100,7 +99,18 @@ def label(level):
     return f"{level:g}".replace(".", "p")
 
 
-RUN = """alterparam dcap = {level:g}
+POINT = """tran 10n 100u 0 10n
+let vo = v(vout)-v(vcm)
+meas tran out200 avg vo from=90u to=100u
+meas tran ripple_outp pp ndut#vo from=96u to=100u
+let out200_mv = 1000*out200
+let ripple_outp_mvpp = 1000*ripple_outp
+echo out200_mv = $&out200_mv
+echo ripple_outp_mvpp = $&ripple_outp_mvpp
+"""
+
+# small levels settle slowly (time constant 1/(2 gl Vo)), so every level of the sweep runs 600 us
+LEVEL = """alterparam dcap = {level:g}
 reset
 tran 20n 600u 0 20n
 let vo = v(vout)-v(vcm)
@@ -110,12 +120,27 @@ echo out_{label}_mv = $&out_mv
 """
 
 
-def transistor_point(level):
-    text = body(TRANSISTOR_BODY)
-    if ".param dcap=200" not in text:
-        raise RunError("model/channel_transistors.sp no longer sets .param dcap=200")
-    return text.replace(".param dcap=200", f".param dcap={level:g}").replace("tran 10n 100u", "tran 10n 200u") \
-        .replace("from=90u to=100u", "from=190u to=200u")
+def model_deck(values, runs):
+    """The model's channel deck after the header: OSDI load, fitted parameters, netlist, runs."""
+    assignments = " ".join(f"{name}={value:.9g}" for name, value in values.items())
+    return (f".control\npre_osdi {compiled_model()}\n.endc\n.param {assignments}\n"
+            + body(MODEL_BODY).replace("{RUNS}", runs))
+
+
+def transistor_deck(level, stop_us):
+    """The transistor channel at one dC, averaged over the last 10 us of stop_us."""
+    return (body(TRANSISTOR_BODY).replace("{DCAP}", f"{level:g}")
+            .replace("{STOP}", f"{stop_us:g}").replace("{FROM}", f"{stop_us - 10:g}"))
+
+
+def transistors(level, stop_us, header, netlist, folder, corner):
+    name = f"transistors_{label(level)}"
+    result = simulate(name, f"dumlaw channel at {level:g} fF, {corner}", [header, netlist],
+                      transistor_deck(level, stop_us), folder)
+    output = number(name, figures(result), "out_mv")
+    if not output > 0:
+        raise FitError(f"block {name}: out_mv = {output:g} is not positive")
+    return output
 
 
 def here(points):
@@ -133,13 +158,10 @@ def here(points):
 
 
 def sweep(values, header, netlist, folder, corner, span, checks):
-    assignments = " ".join(f"{name}={value:.9g}" for name, value in values.items())
-    load = f".control\npre_osdi {compiled_model()}\n.endc\n"
     points = levels(span)
-    runs = "".join(RUN.format(level=level, label=label(level)) for level in points)
-    text = body(SWEEP_BODY).replace("{RUNS}", runs)
+    runs = "".join(LEVEL.format(level=level, label=label(level)) for level in points)
     result = figures(simulate("sweep", f"dumlaw model dc sweep, {corner}", [header],
-                              load + f".param {assignments}\n" + text, folder))
+                              model_deck(values, runs), folder))
     outputs = [number("sweep", result, f"out_{label(level)}_mv") for level in points]
     with open(os.path.join(folder, "dc_sweep.csv"), "w") as handle:
         handle.write("dcap_ff,out_model_mv\n")
@@ -150,9 +172,7 @@ def sweep(values, header, netlist, folder, corner, span, checks):
     for check in (float(part) for part in checks.split(",")) if checks else []:
         if check not in points:
             raise RunError(f"--check {check:g} fF is not a point of the sweep")
-        tr = number(f"transistors_{label(check)}", figures(simulate(
-            f"transistors_{label(check)}", f"dumlaw channel at {check:g} fF, {corner}", [header, netlist],
-            transistor_point(check).replace("out200", "out"), folder)), "out_mv")
+        tr = transistors(check, 200, header, netlist, folder, corner)
         model_value = outputs[points.index(check)]
         difference = 100 * (model_value - tr) / tr
         worst = max(worst, abs(difference))
@@ -186,21 +206,13 @@ def main(arguments=None):
         return
 
     # model and transistors at 200 fF, each in a run of its own
-    if not os.path.exists(MODEL_BODY):
-        raise RunError("model/channel.sp does not exist, so the model cannot be run against the transistors")
-    assignments = " ".join(f"{name}={value:.9g}" for name, value in values.items())
-    load = f".control\npre_osdi {compiled_model()}\n.endc\n"
     model = simulate("model", f"dumlaw model channel at 200 fF, {corner}", [header],
-                     load + f".param {assignments}\n" + body(MODEL_BODY), folder)
+                     model_deck(values, POINT), folder)
     out_model = number("model", figures(model), "out200_mv")
     print(f"out200_model_mv = {out_model:.6g}")
     if parsed.transistors_at and not here(parsed.transistors_at):
         return
-    transistors = simulate("transistors", f"dumlaw channel at 200 fF, {corner}", [header, netlist],
-                           body(TRANSISTOR_BODY), folder)
-    out_transistors = number("transistors", figures(transistors), "out200_mv")
-    if not out_transistors > 0:
-        raise FitError(f"block transistors: out200_mv = {out_transistors:g} is not positive")
+    out_transistors = transistors(200, 100, header, netlist, folder, corner)
     print(f"out200_tr_mv = {out_transistors:.6g}")
     print(f"err200_pct = {100 * abs(out_model - out_transistors) / out_transistors:.6g}")
 
