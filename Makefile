@@ -47,18 +47,18 @@ mismatch300: layout model
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 300 --out build/records/mismatch300 > build/records/mismatch300.log
 
 # each block's shortest bench at the crossed corners
-crossed: layout
+crossed: layout model
 	for bench in $(SURVEY); do for corner in $(CROSSED); do \
 	  $(SIGNOFF) sim corners/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench-$$corner || exit 1; \
 	done; done
 
 # settling time of falls from 400 fF against the final level
-settle-levels: layout
+settle-levels: layout model
 	$(SIGNOFF) sim sweeps/sweeps.toml settle_levels --corner tt --out build/sweeps/settle-tt
 	$(SIGNOFF) sim sweeps/sweeps.toml settle_levels --corner ss_hot --out build/sweeps/settle-ss_hot
 
 # output tone against a 10 mV supply tone, 10 kHz to 1 MHz
-psrr: layout
+psrr: layout model
 	for corner in tt ss_hot ff_hot; do \
 	  $(SIGNOFF) sim sweeps/sweeps.toml psrr --corner $$corner --out build/sweeps/psrr-$$corner >/dev/null || exit 1; \
 	  grep -h '^psrr' build/sweeps/psrr-$$corner/spec/psrr/$$corner/run.log | sed "s/^/$$corner /"; \
@@ -66,7 +66,7 @@ psrr: layout
 
 # output noise from .noise with the detector linearized at 200 fF, the tone check of its two
 # linearized paths, and the channel's own 200 fF output for the operating point
-noise: layout
+noise: layout model
 	mkdir -p $(SWEEPS_OUT)
 	for corner in tt ss_hot ff_cold; do \
 	  out=$(SWEEPS_OUT)/noise-$$corner; \
