@@ -1,13 +1,9 @@
 detector core alone: squarer pairs' balance with the divider closing the loop's static law
-* The error amplifier holds outp - outn at 2 vd and the input gates at cm +- beta vd when the loop
-* is settled, with beta = R2 / (R1 + R2) = 4/13. Drive exactly that here: the input pair (gp, gn)
-* and the feedback pair (fp, fn, from the divider) then see the same gate swings, so their summed
-* drain currents agree, and any difference is the drawn core's own error (divider halves' ratio,
-* squarer sizes, contacts). The difference is printed against the signal current it would
-* corrupt, 2K (x^2) summed over a pair, taken from a second operating point with no swing.
+* gates and divider ends are held at the settled loop's levels, so both pairs see the same swing;
+* their current difference is the core's own error, against the pair's signal current
 .include ../cells/detcore.spice
 
-.param vq = 0.86          ; squarer gate bias, near vgsq (0.85 to 0.87 V over the corners)
+.param vq = 0.86          ; squarer gate bias, near vgsq (0.855 to 0.896 V over the corners)
 .param vd = 0.1           ; half of Vo at 200 fF (about 200 mV)
 .param beta = {4/13}
 
