@@ -1,19 +1,3 @@
-"""Draws the detector core (detcore) of Dumlaw and writes build/gds/detcore.gds.
-
-Run with $PYTHON_EXE (it has the klayout module): $PYTHON_EXE layout/detcore.py [OUT.gds]
-
-Two parts, each in a tap ring on vss:
-- the squarer quad: two rows of two nfet_01v8 16/16 um gates on one diffusion each, sharing the
-  source in the middle. Row 1 (top) holds Mp1 | Mf1, row 2 (bottom) Mf2 | Mp2, so each pair sits
-  on a diagonal and has its centroid at the quad's centre. Row 1's gates are contacted on top,
-  row 2's at the bottom; the drains go through the channel between the rows.
-- the divider: 26 res_high_po units of 1.41 x 42 um at one pitch, with a dummy strip (both heads
-  on vss) at each end. The outp half takes the even places and the outn half the odd ones; each
-  half's four R2 units share the centroid of its nine R1 units, and the outn half is the outp half
-  turned by 180 degrees, so both halves see the same contacts, stubs and tracks.
-
-Sizes in um; the kit's rules that set each clearance are named beside it.
-"""
 import sys
 
 import klayout.db as db
@@ -97,7 +81,8 @@ def ring(x1, y1, x2, y2, cuts_right=True):
         column_of("mcon", 0.17, x, y1 + 0.1, y2 - 0.1, 0.36)
 
 
-# ---------------------------------------------------------------- squarer quad
+# squarer quad
+# row 1 holds mp1 | mf1 and row 2 mf2 | mp2, so each pair sits on a diagonal around the centre
 L, W, SD = 16.0, 16.0, 0.29           # gate 16/16 um (256 um2 for matching); 0.29 um source/drain
 GX = [SD, 2 * SD + L]                 # left edges of the two gates in a row
 ROWLEN = 3 * SD + 2 * L               # drain | gate | shared source | gate | drain
@@ -176,7 +161,7 @@ label("met1", "vss", QX1 - 0.085, (QY1 + QY2) / 2)
 label("met1", "gp", (mp1[0] + mp1[2]) / 2, (mp1[1] + mp1[3]) / 2)
 label("met1", "gn", (mp2[0] + mp2[2]) / 2, (mp2[1] + mp2[3]) / 2)
 
-# ---------------------------------------------------------------- divider
+# divider
 RW, RL, HEAD, PITCH = 1.41, 42.0, 2.08, 1.89   # 1.41 um strips, 0.48 um apart (as the kit's own)
 NPLACE = 26
 TRACK0, TRACKP = 0.6, 0.8                     # first met2 track beyond the head, track pitch
@@ -295,7 +280,7 @@ RY1, RY2 = DY - TRACK0 - NTRACK * TRACKP - 0.3, DY + STRIP_H + TRACK0 + NTRACK *
 ring(RX1, RY1, RX2, RY2)
 box("psdm", RX1, RY1, RX2, RY2)            # the resistors' p+ implant, as the kit draws them
 
-# ---------------------------------------------------------------- feedback gates
+# feedback gates
 # fp: from the fp link's track, on met3 over the top tracks, to Mf1's gate contact (row 1 right)
 yfp = track_y("top", track_of[FP])
 xfp = cx_of(23)
@@ -335,7 +320,7 @@ box("met3", gx - 0.2, yroute_n - 0.2, gx + 0.2, mf2[3] - 0.16)
 gate_drop(mf2, gx)
 label("met3", "fn", gx, yroute_n)
 
-# ---------------------------------------------------------------- write
+# write
 for name, (layer, datatype) in LAYERS.items():
     top.shapes(ly.layer(layer, datatype)).insert(shapes[name].merged())
 for layer, text, x, y in labels:
