@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module dumlaw_model(vdd, vss, inp, inn, iref, vout, vcm);
-    inout vdd, vss, inp, inn, iref, vout, vcm;
-    electrical vdd, vss, inp, inn, iref, vout, vcm;
+module dumlaw_model(vdd, vss, inp, inn, iref, vout, vcm, en);
+    inout vdd, vss, inp, inn, iref, vout, vcm, en;
+    electrical vdd, vss, inp, inn, iref, vout, vcm, en;
     electrical ca_p, ca_n, vo, flt_1, flt_2;
 
     // charge amplifier
@@ -27,6 +27,8 @@ module dumlaw_model(vdd, vss, inp, inn, iref, vout, vcm);
     parameter real vcm0 = 0.85 from (0:inf);
     parameter real rout = 100 from (0:inf);
     parameter real idd = 0;
+    parameter real idd_off = 0;                // supply current with en low
+    parameter real g_off = 1e6 from (0:inf);   // rate at which the detector state discharges with en low
 
     // integrator states are scaled to carry tens of uA, far above the 1 pA abstol
     localparam real cm_scale = 1e-9;
@@ -41,14 +43,20 @@ module dumlaw_model(vdd, vss, inp, inn, iref, vout, vcm);
 
     localparam real iref_nominal = 10e-6;
 
-    real i_p, i_n, v, rate, below, depth, clamp, w0;
+    // en threshold at half the supply, 20 mV wide
+    localparam real en_width = 20e-3;
+    localparam real r_off = 1.4e6;
+
+    real i_p, i_n, v, rate, below, depth, clamp, w0, on;
 
     analog begin
-        // virtual grounds and charge amplifier
-        i_p = gin * (V(inp, vss) - vx);
-        i_n = gin * (V(inn, vss) - vx);
-        I(inp, vss) <+ i_p;
-        I(inn, vss) <+ i_n;
+        on = 1 / (1 + exp(-(V(en, vss) - V(vdd, vss) / 2) / en_width));
+
+        // virtual grounds and charge amplifier; with en low the inputs see rf to the grounded outputs
+        i_p = on * gin * (V(inp, vss) - vx);
+        i_n = on * gin * (V(inn, vss) - vx);
+        I(inp, vss) <+ i_p + (1 - on) * V(inp, vss) / r_off;
+        I(inn, vss) <+ i_n + (1 - on) * V(inn, vss) / r_off;
         I(ca_p, vss) <+ cf * ddt(V(ca_p, vss)) + V(ca_p, vss) / rf - i_p;
         I(ca_n, vss) <+ cf * ddt(V(ca_n, vss)) + V(ca_n, vss) / rf - i_n;
         v = (1 - eps_ca) * (V(ca_p, vss) - V(ca_n, vss)) / 2;
@@ -57,21 +65,22 @@ module dumlaw_model(vdd, vss, inp, inn, iref, vout, vcm);
         below = (vclamp - V(vo, vss)) / clamp_knee;
         depth = clamp_knee * (max(below, 0) + ln(1 + exp(-abs(below))));
         clamp = depth * (clamp_gain + depth);
-        rate = gl * (ka * ka * v * v + e0 - V(vo, vss) * V(vo, vss) + clamp);
+        rate = on * gl * (ka * ka * v * v + e0 - V(vo, vss) * V(vo, vss) + clamp)
+               - (1 - on) * g_off * V(vo, vss);
         I(vo, vss) <+ ddt(cm_scale * V(vo, vss)) - cm_scale * rate;
 
         // sallen-key filter on outp - vcm = Vo + dcm, two states
         w0 = 2 * `M_PI * f0;
         I(flt_1, vss) <+ ddt(cs_scale * V(flt_1, vss)) - cs_scale * w0 * V(flt_2, vss);
         I(flt_2, vss) <+ ddt(cs_scale * V(flt_2, vss))
-                         - cs_scale * w0 * (V(vo, vss) + dcm - V(flt_1, vss) - V(flt_2, vss) / qf);
+                         - cs_scale * w0 * (on * (V(vo, vss) + dcm) - V(flt_1, vss) - V(flt_2, vss) / qf);
 
-        // outputs
-        I(vout, vss) <+ (V(vout, vss) - (vcm0 + V(flt_1, vss) + vos)) / rout;
-        I(vcm, vss) <+ (V(vcm, vss) - vcm0) / rout;
+        // outputs, pulled to vss with en low
+        I(vout, vss) <+ (V(vout, vss) - on * (vcm0 + V(flt_1, vss) + vos)) / rout;
+        I(vcm, vss) <+ (V(vcm, vss) - on * vcm0) / rout;
 
         // supply and reference
-        I(vdd, vss) <+ idd;
-        I(iref, vss) <+ V(iref, vss) * iref_nominal / vcm0;
+        I(vdd, vss) <+ on * idd + (1 - on) * idd_off;
+        I(iref, vss) <+ on * V(iref, vss) * iref_nominal / vcm0 + (1 - on) * V(iref, vss) / r_off;
     end
 endmodule

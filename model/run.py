@@ -107,6 +107,19 @@ let out200_mv = 1000*out200
 let ripple_outp_mvpp = 1000*ripple_outp
 echo out200_mv = $&out200_mv
 echo ripple_outp_mvpp = $&ripple_outp_mvpp
+set out200 = $&out200
+alterparam en_fall = 100u
+alterparam en_rise = 130u
+reset
+tran 10n 230u 0 10n
+let vo = v(vout)-v(vcm)
+let off = abs(v(vout)) + abs(v(vcm))
+meas tran off_peak max off from=125u to=130u
+meas tran woken avg vo from=220u to=230u
+let off_mv = 1000*off_peak
+let wake_err_pct = 100*abs(woken/$out200 - 1)
+echo model_off_mv = $&off_mv
+echo model_wake_err_pct = $&wake_err_pct
 """
 
 # small levels settle slowly (time constant 1/(2 gl Vo)), so every level of the sweep runs 600 us
@@ -210,6 +223,8 @@ def main(arguments=None):
                      model_deck(values, POINT), folder)
     out_model = number("model", figures(model), "out200_mv")
     print(f"out200_model_mv = {out_model:.6g}")
+    for name in ("model_off_mv", "model_wake_err_pct"):
+        print(f"{name} = {number('model', figures(model), name):.6g}")
     if parsed.transistors_at and not here(parsed.transistors_at):
         return
     out_transistors = transistors(200, 100, header, netlist, folder, corner)
