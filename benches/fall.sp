@@ -1,4 +1,4 @@
-dumlaw dC falls from 300 to 100 fF and from 600 to 100 fF
+dumlaw dC falls from 300 to 100 fF and from 600 to 100 fF, and an 800 fF hold
 .include ../cells/bias.spice
 .include ../cells/chargeamp.spice
 .include ../cells/detcore.spice
@@ -61,5 +61,15 @@ let fall_level_err_pct = 100*max(abs($after200/$low200 - 1), abs(after500/$low50
 echo over_mv = $&over_mv
 echo after_mv = $&after_mv
 echo fall_level_err_pct = $&fall_level_err_pct
+
+* 800 fF held, twice full scale
+alterparam dstep=700
+reset
+tran 10n 60u 0 20n
+let vo = v(vout)-v(vcm)
+meas tran hold800 avg vo from=40u to=60u
+let hold800_mv = 1000*hold800
+echo hold800_mv = $&hold800_mv
+wrdata hold800.txt vo
 .endc
 .end
