@@ -145,6 +145,78 @@ Overload at ff -40 C reached the polarity clamp after the resizing
    (fall bench). The conventional detector's bias resistors follow, so that it keeps the
    detector's input network.
 
+Overload held at 600 fF relaxed at ff -40 C
+   A 600 fF input held for 60 us did not settle at ff -40 C. The output, averaged over each carrier
+   period, ran between 363 and 593 mV with a period near 17 us, and the fall to 100 fF then dipped
+   to 41.7 mV. The other corners held it flat. Cause: the common-mode rescue fired at the carrier
+   peaks, and neither the fold nor the CMFB nor the polarity clamp was at fault on its own. The
+   squarers' mean current rises with the signal, so at 600 fF the mean fold falls to about 10 uA
+   and the CMFB holds vcmfb near 0.70 V, about 80 mV above the level at which xmz lets the 2 uA of
+   xmiz lift z. At each 2 MHz peak the input fold is nearly cut off (under 0.3 uA left), o1a falls
+   and outp jumps, so the outputs' common mode carries a 2 MHz ripple that the CMFB passes to vcmfb
+   through its zero. Those dips lifted z within the peak, and xmqa and xmqb pulled both outputs
+   down with pulses of 40 to 55 uA. The pulses grew as the output approached its final value, until
+   one drove o1a to -0.18 V through the Miller capacitor. The outputs then swung rail to rail for
+   about 4 us, cm fell by 60 mV while the input squarer gates followed it only through Rb and sat
+   up to 50 mV above it, the output fell to about 360 mV, the rescue let go, and the approach began
+   again. The polarity clamp never acted (y stayed at 0 V).
+
+   ss -40 C held 612.8 mV within 0.08 %, although its input fold is cut off at every peak (na falls
+   to 0.39 V) and the rescue fires at every peak as well (up to 61 uA, 1.3 uA on average). The
+   difference between the two cold corners is the supply. At 1.62 V outp cannot rise above about
+   1.56 V, so the common-mode ripple and the rescue's pulses stop growing and o1a stays above
+   0.33 V. With the supplies swapped, ff -40 C at 1.62 V held and ss -40 C at 1.98 V relaxed.
+
+   The fold is short only at the peaks. With the rescue's pull-down devices disconnected, ff -40 C
+   held 603.4 mV with 0.16 uA of input fold left at the peaks. Folding sources of 65 uA also held it
+   (605.2 mV), at a cost in mismatch that the fix does not have. Fix: a 1.8 pF MIM capacitor (xcz)
+   on z. The pull-up of z then needs about 0.6 us to reach the threshold of xmqa, so a dip that
+   lasts part of a carrier half-period leaves z below 0.2 V, while a load that stays starved still
+   fires the rescue. The row ``overload_hold`` holds the 600 fF output to 2 % over the last 20 us of the hold.
+
+   Inner nodes over 40 to 60 us of the 600 fF hold, from the fall deck as ``signoff sim`` writes it
+   (detector core extracted, the rest schematic), rerun in plain ngspice with the nodes and device
+   currents saved. The input fold is the current of xmca, and the rescue current that of xmqa.
+
+   =========================  ======  =========  ==========  ============  ======  ========
+   Case                       Output  Deviation  Least fold  vcmfb least,  z peak  Rescue
+                              (mV)    (%)        (uA)        mean (V)      (V)     peak (uA)
+   =========================  ======  =========  ==========  ============  ======  ========
+   ff -40 C                   518.1   30.0       0.08        0.547, 0.733  1.93    145
+   ss -40 C                   612.8   0.08       0.00        0.646, 0.694  1.09    61
+   ff -40 C at 1.62 V         599.8   0.00       0.00        0.616, 0.678  0.99    49
+   ss -40 C at 1.98 V         575.0   9.2        0.02        0.601, 0.773  1.87    168
+   ff -40 C, no rescue        603.4   0.00       0.16        0.561, 0.690  1.96    0
+   ff -40 C, 65 uA sources    605.2   0.00       11.2        0.746, 0.822  0.02    0
+   ff -40 C, with xcz         603.3   0.00       0.16        0.562, 0.690  0.18    0
+   ss -40 C, with xcz         612.4   0.00       0.00        0.623, 0.691  0.12    0
+   ss -40 C at 1.98 V, xcz    625.2   0.00       0.01        0.602, 0.727  0.18    0
+   =========================  ======  =========  ==========  ============  ======  ========
+
+   Fall bench before and after the fix (``signoff sim signoff/dumlaw.toml fall --corner CORNER``,
+   detector core extracted, the rest schematic). The 600 fF output is its mean from 55 to 60 us.
+   Before the fix the bench did not print the hold figure, so it was taken from the same runs'
+   tables with ``measure.hold``.
+
+   ========  ===============  ================  ===============  ================  ===============
+   Corner    600 fF output    hold600_dev_pct   least_mv         recover_us        800 fF hold
+             (mV)             (%)                                                  (mV, %)
+   ========  ===============  ================  ===============  ================  ===============
+   tt        621.2 / 621.2    0.0004 / 0.0013   100.6 / 100.6    19.2 / 19.2       800.0, 0.006
+   ss -40 C  612.8 / 612.4    0.077 / 0.0005    92.6 / 96.0      31.2 / 28.7       402.5, 5.1
+   ss 85 C   631.1 / 631.1    0.0026 / 0.0025   100.8 / 100.8    34.1 / 34.1       665.5, 0.00001
+   ff -40 C  459.5 / 603.3    30.0 / 0.0001     41.7 / 95.1      26.9 / 21.2       549.3, 6.7
+   ff 85 C   612.1 / 612.1    0.0005 / 0.0004   101.6 / 101.6    27.8 / 27.8       743.9, 0.0001
+   ========  ===============  ================  ===============  ================  ===============
+
+   The 800 fF hold (twice full scale, printed as ``hold800_mv`` and ``hold800_dev_pct`` without a
+   row) is steady at tt and at both hot corners but not at the cold ones. There the input squarers
+   draw more than the folding source over much of each carrier period from the first microsecond,
+   na collapses and the loads starve, so the rescue fires as designed. It then switches the common
+   mode on and off every few microseconds, and the output wanders by 5 to 7 %. Folding sources of
+   65 uA together with xcz did not steady it (33.6 % at ff -40 C in the plain ngspice run), so this
+   case is open.
+
 Other blocks
 ------------
 
