@@ -1,5 +1,5 @@
-.subckt chargeamp vdd vss inp inn outp outn ib
-xcore vdd vss inp inn outp outn cms ib chargeamp_core
+.subckt chargeamp vdd vss inp inn outp outn ib en
+xcore vdd vss inp inn outp outn cms ib en chargeamp_core
 xfeedback inp inn outp outn cms vss chargeamp_feedback
 .ends chargeamp
 
@@ -20,7 +20,7 @@ xcsn cms outn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 cw_cms cms vss 10f ; wire estimate
 .ends chargeamp_feedback
 
-.subckt chargeamp_core vdd vss inp inn outp outn cms ib
+.subckt chargeamp_core vdd vss inp inn outp outn cms ib en
 
 * bias from ib
 xrb ib vbn vss sky130_fd_pr__res_high_po w=0.69 l=52.5   ; 25 kohm lifts the cascode gates 0.25 v above the mirror gate
@@ -94,4 +94,20 @@ cw_cd1 cd1 vss 5f ; wire estimate
 cw_cx1 cx1 vss 5f ; wire estimate
 cw_cx3 cx3 vss 5f ; wire estimate
 cw_vcmfb vcmfb vss 10f ; wire estimate
+
+* power-down
+* weak switches pull the mirror gates, and the cascode gates drift off through their own diodes,
+* so the nodes under the cascodes stay tied to a pulled line and none is kicked past a rail
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xoff_ib ib enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42   ; about 5 uA, so each line moves in under a microsecond
+xoff_vbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_nd0 nd0 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_nd1 nd1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_cd1 cd1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_vcmfb vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_outp outp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; fast, since gp and gn would follow outputs that fall after cm below vss
+xoff_outn outn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+cw_enb enb vss 5f ; wire estimate
 .ends chargeamp_core

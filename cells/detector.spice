@@ -1,4 +1,4 @@
-.subckt detector vdd vss vp vn outp outn cm vref ib
+.subckt detector vdd vss vp vn outp outn cm vref ib en
 
 * coupling and gate bias of the input squarers
 xccp vp gp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2   ; 12.6 pF, over 5 Cox W L of a squarer at the low cap corner and ff oxide
@@ -7,7 +7,7 @@ xrbp cm gp vss sky130_fd_pr__res_high_po w=0.35 l=215   ; 200 kohm, 2.8 us with 
 xrbn cm gn vss sky130_fd_pr__res_high_po w=0.35 l=215
 
 xcore vss gp gn outp outn cm na nb detcore
-xamp vdd vss na nb outp outn cms cms vref ib erramp
+xamp vdd vss na nb outp outn cms cms vref ib en erramp
 
 cw_gp gp vss 15f   ; estimate
 cw_gn gn vss 15f   ; estimate

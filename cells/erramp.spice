@@ -1,4 +1,4 @@
-.subckt erramp vdd vss na nb outp outn cms cmi vref ib
+.subckt erramp vdd vss na nb outp outn cms cmi vref ib en
 
 * bias reference
 xdn0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
@@ -102,4 +102,26 @@ cw_vbnc vbnc vss 10f   ; estimate
 cw_vbf vbf vss 10f   ; estimate
 cw_y y vss 5f   ; estimate
 cw_z z vss 5f   ; estimate
+
+* power-down
+* o1a and o1b are clamped hard by the edge that releases the outputs, which then fall through
+* 150 kohm, so the miller current keeps ma and mb within about 0.1 V of vss
+* weak switches pull the mirror gates, and the cascode gates drift off through their own diodes
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xoff_ib ib enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_vbf vbf en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; about 100 uA for the 85 pF of source gates
+xoff_vcmfb vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_dc2 dc2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_dk dk en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_y y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_z z enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_o1a o1a enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xoff_o1b o1b enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xroff_outp outp offp vss sky130_fd_pr__res_high_po w=0.69 l=320
+xroff_outn outn offn vss sky130_fd_pr__res_high_po w=0.69 l=320
+xoff_outp offp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoff_outn offn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+cw_enb enb vss 10f   ; estimate
 .ends erramp

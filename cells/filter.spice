@@ -1,4 +1,4 @@
-.subckt filter_amplifier vdd vss inp inn out ib
+.subckt filter_amplifier vdd vss inp inn out ib en
 
 * bias
 xmbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
@@ -39,6 +39,20 @@ cw_z z vss 5f   ; wire estimate
 cw_pb pb vss 10f   ; wire estimate
 cw_pc pc vss 10f   ; wire estimate
 cw_inn inn vss 10f   ; wire estimate
+
+* power-down
+* o1 is clamped hard by the edge that releases the output, which then falls through 100 kohm,
+* so the miller current keeps z near vss
+* pc, a cascode gate, drifts off through its own diode
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xoff_ib ib enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_pb pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_c1 c1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_o1 o1 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xroff_out out offout vss sky130_fd_pr__res_high_po w=0.69 l=213
+xoff_out offout enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+cw_enb enb vss 5f   ; wire estimate
 .ends filter_amplifier
 
 .subckt filter_network in y out vss
@@ -50,8 +64,8 @@ cw_x x vss 10f   ; wire estimate
 cw_y y vss 10f   ; wire estimate
 .ends filter_network
 
-.subckt filter vdd vss in out ib
+.subckt filter vdd vss in out ib en
 xnetwork in y out vss filter_network
-xamplifier vdd vss y out out ib filter_amplifier
+xamplifier vdd vss y out out ib en filter_amplifier
 cw_out out vss 10f   ; wire estimate
 .ends filter
