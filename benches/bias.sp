@@ -3,8 +3,10 @@ bias block from 1 us and 100 us supply ramps
 
 * 1 us ramp
 vdd vdd 0 pwl(0 0 1u {vdd})
+ven en_s 0 pwl(0 0 1u {vdd})
+ren en_s en 1k
 iref vdd iref pwl(0 0 1u 10u)
-xbias vdd 0 iref vgsq ib_ca ib_det ib_flt bias
+xbias vdd 0 iref vgsq ib_ca ib_det ib_flt en bias
 
 * consumers
 vmeter_ca ib_ca load_ca 0
@@ -25,8 +27,10 @@ xsq drain vgsq 0 0 sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd
 
 * 100 us ramp
 vdd_slow vdd_slow 0 pwl(0 0 100u {vdd})
+ven_slow en_slow_s 0 pwl(0 0 100u {vdd})
+ren_slow en_slow_s en_slow 1k
 iref_slow vdd_slow iref_slow pwl(0 0 100u 10u)
-xbias_slow vdd_slow 0 iref_slow vgsq_slow ib_ca_slow ib_det_slow ib_flt_slow bias
+xbias_slow vdd_slow 0 iref_slow vgsq_slow ib_ca_slow ib_det_slow ib_flt_slow en_slow bias
 xload_ca_slow ib_ca_slow ib_ca_slow 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xload_det_slow ib_det_slow ib_det_slow 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xload_flt_slow ib_flt_slow ib_flt_slow 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58

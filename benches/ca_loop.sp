@@ -4,6 +4,8 @@ chargeamp loop gain at 400 fF
 .param vinj_p=0 vinj_n=0 iinj_p=0 iinj_n=0
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 vss vss 0 0
 iib vdd ib 10u
 
@@ -18,7 +20,7 @@ xcrp excn inp sky130_fd_pr__cap_mim_m3_1 w={sqrt(c0*5e14)-0.15} l={sqrt(c0*5e14)
 xcrn excn inn sky130_fd_pr__cap_mim_m3_1 w={sqrt(c0*5e14)-0.15} l={sqrt(c0*5e14)-0.15}
 
 * amplifier, broken at its outputs ahead of the feedback, sense and load
-xcore vdd vss inp inn corep coren cms ib chargeamp_core
+xcore vdd vss inp inn corep coren cms ib en chargeamp_core
 vinjp outp corep dc 0 ac {vinj_p}
 vinjn outn coren dc 0 ac {vinj_n}
 iinjp 0 outp dc 0 ac {iinj_p}

@@ -11,9 +11,11 @@ dumlaw output at 200 fF with the carrier at 0.9, 1.0 and 1.1 MHz
 .param dcap=200
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 iref vdd iref 10u
 
-xdut vdd 0 inp inn iref vout vcm dumlaw
+xdut vdd 0 inp inn iref vout vcm en dumlaw
 
 .control
 save v(vout) v(vcm)

@@ -12,13 +12,15 @@ dumlaw channel with the conventional detector on its charge amplifier
 .param dcap=200
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 iref vdd iref 10u
 
 * channel, joined as in dumlaw so that the charge amplifier outputs are reachable
-xbias vdd 0 iref vcm ib_ca ib_det ib_flt bias
-xca vdd 0 inp inn outp_ca outn_ca ib_ca chargeamp
-xdet vdd 0 outp_ca outn_ca outp outn cm vcm ib_det detector
-xflt vdd 0 outp vout ib_flt filter
+xbias vdd 0 iref vcm ib_ca ib_det ib_flt en bias
+xca vdd 0 inp inn outp_ca outn_ca ib_ca en chargeamp
+xdet vdd 0 outp_ca outn_ca outp outn cm vcm ib_det en detector
+xflt vdd 0 outp vout ib_flt en filter
 cw_outp_ca outp_ca 0 20f   ; estimate
 cw_outn_ca outn_ca 0 20f   ; estimate
 cw_vcm vcm 0 20f   ; estimate

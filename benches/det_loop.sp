@@ -10,10 +10,12 @@ dumlaw detector loops at 400 fF
 .param tone=1m
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 iref vdd iref 10u
 
-xbias vdd 0 iref vcm ib_ca ib_det ib_flt bias
-xca vdd 0 inp inn outp_ca outn_ca ib_ca chargeamp
+xbias vdd 0 iref vcm ib_ca ib_det ib_flt en bias
+xca vdd 0 inp inn outp_ca outn_ca ib_ca en chargeamp
 
 * detector with both loops opened
 * differential: series tones between the amplifier outputs (outp, outn) and the divider and filter (xp, xn)
@@ -23,7 +25,7 @@ xccn outn_ca gn sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 xrbp cm gp 0 sky130_fd_pr__res_high_po w=0.35 l=215
 xrbn cm gn 0 sky130_fd_pr__res_high_po w=0.35 l=215
 xcore 0 gp gn xp xn cm na nb detcore
-xamp vdd 0 na nb outp outn cms cmi vcm ib_det erramp
+xamp vdd 0 na nb outp outn cms cmi vcm ib_det en erramp
 vcminj cmi cms dc 0 ac 0
 icminj 0 cmi dc 0 ac 0
 vtp0 ip0 outp dc 0 sin(0 {tone} 50000)
@@ -36,7 +38,7 @@ vtn1 in1 in0 dc 0 sin(0 {-tone} 100000)
 vtn2 in2 in1 dc 0 sin(0 {-tone} 200000)
 vtn3 in3 in2 dc 0 sin(0 {-tone} 400000)
 vtn4 xn in3 dc 0 sin(0 {-tone} 800000)
-xflt vdd 0 xp vout ib_flt filter
+xflt vdd 0 xp vout ib_flt en filter
 
 * coupling ratio probes, a squarer at vgsq and a copy of cc
 vgq gq vcm dc 0 ac 0

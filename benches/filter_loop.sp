@@ -2,6 +2,8 @@ filter amplifier loop with the 2 pF sampling load
 .include ../cells/filter.spice
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 ibias vdd ib 10u
 
 * detector output at mid-range through 10 kohm
@@ -10,7 +12,7 @@ rsource source in 10k
 
 * filter, loop opened at the amplifier output
 xnetwork in y out 0 filter_network
-xamplifier vdd 0 y out drive ib filter_amplifier
+xamplifier vdd 0 y out drive ib en filter_amplifier
 cw_out out 0 10f
 vinject out drive dc 0 ac 0
 iinject 0 out dc 0 ac 0

@@ -2,13 +2,15 @@ filter input swept across the detector output range
 .include ../cells/filter.spice
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 ibias vdd ib 10u
 
 * detector output through 10 kohm
 vsource source 0 dc 0.85
 rsource source in 10k
 
-xdut vdd 0 in out ib filter
+xdut vdd 0 in out ib en filter
 
 * sampling load
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -11,9 +11,11 @@ dumlaw linearity at 50, 100, 200 and 400 fF
 .param dcap=200
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 iref vdd iref 10u
 
-xdut vdd 0 inp inn iref vout vcm dumlaw
+xdut vdd 0 inp inn iref vout vcm en dumlaw
 
 * ruler for the folded current, a copy of the load degeneration strip at 10 uA
 iruler 0 ruler 10u

@@ -11,9 +11,11 @@ dumlaw detector output at 200 fF, and the channel output at 50, 20 and 0 fF, for
 .param dcap=200
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 iref vdd iref 10u
 
-xdut vdd 0 inp inn iref vout vcm dumlaw
+xdut vdd 0 inp inn iref vout vcm en dumlaw
 
 .control
 save v(xdut.outp) v(vcm) v(vout)

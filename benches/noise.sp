@@ -9,14 +9,16 @@ dumlaw output noise at 200 fF from .noise, detector linearized at its operating 
 .param dcap=200
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 iref vdd iref 10u
 
-xbias vdd 0 iref vcm ib_ca ib_det ib_flt bias
+xbias vdd 0 iref vcm ib_ca ib_det ib_flt en bias
 cw_vcm vcm 0 20f
 
 * charge amplifier on the bridge, loaded by a copy of the detector input
 * the copy's gate bias is a buffered vcm, so that its coupling current stays out of vcm
-xca vdd 0 inp inn outp_ca outn_ca ib_ca chargeamp
+xca vdd 0 inp inn outp_ca outn_ca ib_ca en chargeamp
 cw_outp_ca outp_ca 0 20f
 cw_outn_ca outn_ca 0 20f
 xclp outp_ca glp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
@@ -51,8 +53,8 @@ cshortp gxp 0 1f   ; raised to 1 F for the gain from delta alone
 cshortn gxn 0 1f
 
 xcore 0 gp gn outp outn cm na nb detcore
-xamp vdd 0 na nb outp outn cms cms vcm ib_det erramp
-xflt vdd 0 outp vout ib_flt filter
+xamp vdd 0 na nb outp outn cms cms vcm ib_det en erramp
+xflt vdd 0 outp vout ib_flt en filter
 
 * kit strips on 1 uA, for their noise against 4kT/R: an rb strip, rf and a four-unit divider arm
 * the corner models leave the strips noisy, so the circuit above needs no noise sources of its own

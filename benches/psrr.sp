@@ -14,9 +14,11 @@ dumlaw supply rejection at 200 fF, 10 kHz to 1 MHz
 
 * supply tone from 60 us, once the output has settled
 vdd vdd 0 dc {vdd} sin({vdd} {asupply} {fsupply} 60u)
+ven en_s 0 dc {vdd} sin({vdd} {asupply} {fsupply} 60u)
+ren en_s en 1k
 iref vdd iref 10u
 
-xdut vdd 0 inp inn iref vout vcm dumlaw
+xdut vdd 0 inp inn iref vout vcm en dumlaw
 
 .control
 save v(vout) v(vcm)

@@ -11,9 +11,11 @@ dumlaw small-signal conformance at 0 to 400 fF
 .param dcap=200
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 iref vdd iref 10u
 
-xdut vdd 0 inp inn iref vout vcm dumlaw
+xdut vdd 0 inp inn iref vout vcm en dumlaw
 
 .control
 save v(vout) v(vcm)

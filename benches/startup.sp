@@ -16,9 +16,11 @@ dumlaw start-up from a supply ramp
 .param eminus=0
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
+ven en_s 0 pwl(0 0 {tramp} {vdd})
+ren en_s en 1k
 iref vdd iref pwl(0 0 {tramp} 10u)
 
-xdut vdd 0 inp inn iref vout vcm dumlaw
+xdut vdd 0 inp inn iref vout vcm en dumlaw
 
 * forced starts, cm and both outputs held at a rail until 10 us
 vfl fl 0 pwl(0 {forcelow*vdd} 10u {forcelow*vdd} 10.005u 0)

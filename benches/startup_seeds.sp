@@ -12,9 +12,11 @@ dumlaw power-up at zero carrier, then 50 fF and 200 fF
 .param tramp=1u
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
+ven en_s 0 pwl(0 0 {tramp} {vdd})
+ren en_s en 1k
 iref vdd iref pwl(0 0 {tramp} 10u)
 
-xdut vdd 0 inp inn iref vout vcm dumlaw
+xdut vdd 0 inp inn iref vout vcm en dumlaw
 
 .control
 save v(vout) v(vcm)

@@ -14,9 +14,11 @@ dumlaw dC step from 100 to 300 fF
 .param rise=1
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 iref vdd iref 10u
 
-xdut vdd 0 inp inn iref vout vcm dumlaw
+xdut vdd 0 inp inn iref vout vcm en dumlaw
 
 .include step.inc
 

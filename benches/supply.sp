@@ -13,9 +13,11 @@ dumlaw output at 200 fF through 100 mV supply steps
 * 100 mV in 1 us toward the middle of the supply range, and back 50 us later
 .param dvdd={vdd < 1.7 ? 0.1 : -0.1}
 vdd vdd 0 pwl(0 {vdd} 80u {vdd} 81u {vdd+dvdd} 130u {vdd+dvdd} 131u {vdd})
+ven en_s 0 pwl(0 {vdd} 80u {vdd} 81u {vdd+dvdd} 130u {vdd+dvdd} 131u {vdd})
+ren en_s en 1k
 iref vdd iref 10u
 
-xdut vdd 0 inp inn iref vout vcm dumlaw
+xdut vdd 0 inp inn iref vout vcm en dumlaw
 
 .control
 save v(vout) v(vcm) v(vdd)

@@ -5,9 +5,11 @@
 .param dcap={DCAP}
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 iref vdd iref 10u
 
-xdut vdd 0 inp inn iref vout vcm dumlaw
+xdut vdd 0 inp inn iref vout vcm en dumlaw
 
 .control
 set num_threads=1

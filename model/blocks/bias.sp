@@ -1,6 +1,8 @@
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 iref vdd iref 10u
-xbias vdd 0 iref vgsq ib_ca ib_det ib_flt bias
+xbias vdd 0 iref vgsq ib_ca ib_det ib_flt en bias
 
 * consumers and the adc reference load, as the bias bench
 xload_ca ib_ca ib_ca 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58

@@ -1,8 +1,10 @@
 .param c0=2p dcap=200
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 iref vdd iref 10u
-xbias vdd 0 iref vgsq ib_ca ib_det ib_flt bias
+xbias vdd 0 iref vgsq ib_ca ib_det ib_flt en bias
 xload_det ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xload_flt ib_flt ib_flt 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
@@ -28,7 +30,7 @@ xcrn_ideal exn_ideal_b qn sky130_fd_pr__cap_mim_m3_1 w={sqrt(c0/2e-15)} l={sqrt(
 vqp qp 0 0
 vqn qn 0 0
 
-xca vdd 0 inp inn outp outn ib_ca chargeamp
+xca vdd 0 inp inn outp outn ib_ca en chargeamp
 cw_outp outp 0 20f
 cw_outn outn 0 20f
 

@@ -2,8 +2,10 @@
 .param amplitude=0.1 rise=0.05 tstep=40u fcar=1meg
 
 vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 iref vdd iref 10u
-xbias vdd 0 iref vcm ib_ca ib_det ib_flt bias
+xbias vdd 0 iref vcm ib_ca ib_det ib_flt en bias
 xload_ca ib_ca ib_ca 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * carrier at the 200 fF level, 5 % more from a whole period on, through 100 ohm
@@ -16,10 +18,10 @@ rsn sn vn 100
 cw_vp vp 0 20f
 cw_vn vn 0 20f
 
-xdet vdd 0 vp vn outp outn cm vcm ib_det detector
+xdet vdd 0 vp vn outp outn cm vcm ib_det en detector
 
 * filter and adc load
-xflt vdd 0 outp vout ib_flt filter
+xflt vdd 0 outp vout ib_flt en filter
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 xcref vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 cw_vcm vcm 0 20f
