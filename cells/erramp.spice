@@ -119,9 +119,9 @@ xoff_y y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 
 xoff_z z enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xoff_o1a o1a enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xoff_o1b o1b enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xroff_outp outp offp vss sky130_fd_pr__res_high_po w=0.69 l=320
-xroff_outn outn offn vss sky130_fd_pr__res_high_po w=0.69 l=320
-xoff_outp offp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xoff_outn offn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoff_outp outp enb offp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; on the output side, so that the strip's capacitance stays off the second-stage pole
+xoff_outn outn enb offn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xroff_outp offp vss vss sky130_fd_pr__res_high_po w=0.69 l=320
+xroff_outn offn vss vss sky130_fd_pr__res_high_po w=0.69 l=320
 cw_enb enb vss 10f   ; estimate
 .ends erramp

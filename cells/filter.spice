@@ -50,8 +50,8 @@ xoff_ib ib enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4
 xoff_pb pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xoff_c1 c1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xoff_o1 o1 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xroff_out out offout vss sky130_fd_pr__res_high_po w=0.69 l=213
-xoff_out offout enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoff_out out enb offout vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; on the output side, so that the strip's capacitance stays off the output pole
+xroff_out offout vss vss sky130_fd_pr__res_high_po w=0.69 l=213
 cw_enb enb vss 5f   ; wire estimate
 .ends filter_amplifier
 
