@@ -352,3 +352,183 @@ Failures met while building it, each with its cause and fix:
 - The 50 mV level of the static-law deck had not settled at ss 85 C after 60 us (the loop is
   slow at small levels), so it runs 90 us and the fit refuses a level whose last two 10 us means
   differ by more than 0.1 %.
+
+Power-down
+----------
+
+The input en (1.8 V CMOS, active high) is the last port of ``dumlaw`` and of each leaf that it
+stops: ``bias``, ``chargeamp``, ``erramp`` (through ``detector``) and ``filter``. Each leaf makes
+the complement with its own inverter, and its switches are the last group of the cell, so no
+existing device was resized, removed or rewired. With en low the nodes below are pulled, and the
+reference generator is switched off by the same signal, so the replica no longer sinks iref.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 22 22
+
+   * - Cell
+     - To vss
+     - To vdd
+     - Left to its own diode
+   * - bias
+     - iref (and vgsq, which is vcm, through the filter), sink1 to sink4
+     - pgate
+     -
+   * - chargeamp
+     - ib, vbn, nd0, nd1, vcmfb, outp, outn
+     - vbp, cd1
+     - vbpc, vbnc
+   * - erramp
+     - ib, vcmfb, y, z, o1a, o1b, and outp, outn through 150 kohm
+     - vbp, vbf, dc2, dk
+     - vbpc, vbnc
+   * - filter
+     - ib, c1, o1, and out through 100 kohm
+     - pb
+     - pc
+
+The mirror gates are pulled by weak switches, nfet 0.42/8 um (5 to 11 uA over the corners at 1.8 V)
+and pfet 0.42/5 um (2.0 to 2.6 uA), so that each line moves in about a microsecond. The exception is
+vbf, whose 85 pF or so of source gates take a pfet of 4/1 um. The second-stage gates o1a, o1b (error
+amplifier) and o1 (filter) are clamped by nfet 2/0.5 um switches on the same edge that releases the
+outputs, and the outputs then fall through 150 and 100 kohm, so the Miller current keeps ma, mb and
+z within 0.1 V of vss. The switch sits on the output side of each of these strips, because the
+strip's capacitance on outp cost 0.8 degrees of error-amplifier CMFB margin at ss -40 C. The charge
+amplifier's outputs are pulled by nfet 1/0.5 um switches and fall within about 0.1 us. They must not
+fall after cm, because gp and gn follow cm only through Rb (2.8 us) but follow those outputs at once
+through Cc. Falling first, they leave gp and gn 0.13 to 0.19 V above vss (tt), and both then decay
+to vss with cm. With en high again the channel starts as from a supply ramp.
+
+In the benches the reference is a current source with 100 ns edges and 50 Mohm of output resistance
+on a supply of its own, so the supply current is that of the channel's vdd pin. The reference's 50
+Mohm, through the weak iref switch, leaves vcm a few mV above vss. The figures below come from
+``signoff sim signoff/dumlaw.toml powerdown`` and ``... wake`` at each corner (schematic, core
+extracted). The powerdown bench settles at 400 fF, lowers en at 90 us and holds it low for 40 us.
+The wake bench starts one run from the operating point with en low (a power-down long enough for
+every node to discharge) and raises en at 5 us, and gives the other run a 2 us low pulse at 80 us
+from the settled 200 fF output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current, nA
+     - Least margin to -0.3 V and vdd + 0.3 V, mV
+     - V(vcm) at the end of the hold, mV
+     - Wake after a long power-down, us
+     - Wake after the 2 us pulse, us
+   * - tt
+     - 6.7
+     - 240.7
+     - 2.79
+     - 60.2
+     - 55.5
+   * - ss -40 C
+     - 6.7
+     - 246.8
+     - 2.39
+     - 67.3
+     - 59.0
+   * - ss 85 C
+     - 8.1
+     - 248.3
+     - 4.08
+     - 78.5
+     - 69.5
+   * - ff -40 C
+     - 6.9
+     - 237.7
+     - 1.75
+     - 45.1
+     - 42.7
+   * - ff 85 C
+     - 8.7
+     - 237.8
+     - 3.13
+     - 53.3
+     - 50.4
+
+The least margin is set by inn, which the carrier swings by about 60 mV around vss once the charge
+amplifier is off. Every other node of the channel, saved whole in a rerun of the same deck, stays
+between -96 mV (ma, ss 85 C) and vdd + 73 mV (sa, ff -40 C). V(vout) ends within 0.2 mV of vss.
+
+With en high the switches leave the existing figures as they were. The table compares runs of the
+same benches before and after (``signoff sim``, schematic, core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Before
+     - After
+   * - channel, tt
+     - out200_mv, power_uw
+     - 203.19, 1151.4
+     - 203.19, 1151.4
+   * - channel, ss 85 C
+     - out200_mv, power_uw
+     - 204.17, 1018.6
+     - 204.17, 1018.6
+   * - startup, tt
+     - powerup_us, carrier_us
+     - 52.66, 52.54
+     - 52.66, 52.53
+   * - startup, ss 85 C
+     - powerup_us, carrier_us
+     - 67.75, 81.24
+     - 67.75, 81.24
+   * - ca_loop, tt
+     - pm_dm_deg, pm_cm_deg
+     - 79.67, 86.66
+     - 79.67, 86.63
+   * - det_loop, tt
+     - pm_deg, pm_cm_deg
+     - 100.28, 86.21
+     - 100.33, 85.10
+   * - det_loop, ss -40 C
+     - pm_deg, pm_cm_deg
+     - 105.65, 71.61
+     - 105.74, 71.53
+   * - filter_loop, tt
+     - pm_deg
+     - 79.38
+     - 79.36
+   * - bias, tt
+     - vov_mv
+     - 351.31
+     - 351.31
+
+The error-amplifier CMFB margin at tt moved because its loop is measured at the operating point
+without carrier, which has two states at tt. The output may sit at the polarity clamp (y = 0.34 V,
+outp 8.7 mV below cm) or just above zero (y = 0.08 V), and a 150 us run without carrier stays in
+whichever state it starts from. The solver chose the second state before and chooses the first
+now. Dropping either the pgate switch or the sink-stack switches from the netlist brings the old
+state back, although neither carries current with en high. At the other four corners the margin
+moves by 0.1 degrees at most (84.84 to 84.79 at ff -40 C, 83.59 to 83.53 at ss 85 C, 84.88 to
+84.83 at ff 85 C).
+
+Failures met while building it, each with its cause and fix:
+
+- Nodes kicked past the rails by fast switches (tt). The first cut pulled every gate line,
+  cascode gates included, with 1/0.5 um switches. na and nb rose to 2.18 V and the filter's pr to
+  2.37 V, and the sink stack's inner nodes fell to -0.53 V. Cause: a device turned off within
+  nanoseconds drops its channel charge on whatever isolated node it drains into, for example the
+  folding sources' 5000 um2 of gate into na and nb once the cascodes and squarers were off. Fix:
+  weak switches, so that each line moves in about a microsecond.
+- Nodes between two off devices carried past the rails (ff -40 C). With weak switches on every
+  gate line, the node between the charge amplifier's CMFB mirror and its cascode (cx1) rose to
+  2.32 V, vdd + 0.34 V, and stayed there, while the sink stack's inner nodes fell to -0.36 V and
+  nd0 and nd1 to -0.23 V. Cause: such a node has a few fF of junction, so the gate overlap carries
+  more than half of the gate swing that follows cut-off into it, and nothing discharges it. Fix: the
+  cascode gates are left to their own diodes, which drift off over tens of microseconds and keep
+  each node under a cascode tied to the line that the cascode drains into. Where every gate of a
+  stack is pulled (the sink stack on iref, nd0 and nd1 under ib and vbn), the inner nodes get weak
+  switches of their own.
+- Operating point failed at ss. The kit's nfet_01v8 bin for 0.42/20 um has a negative pclm at the
+  ss corner, and ngspice stops on it. Fix: 0.42/8 um.
+- A floating mirror gate alone does not break the budget. With the charge amplifier's vbp switch
+  left out, the supply current after the 40 us hold was 0.96 uA at tt and 0.99 uA at ff 85 C,
+  under both limits. The planted fault ``iref_left_to_replica`` therefore
+  leaves out the iref switch instead: vcm then ends 397 to 536 mV above vss over the five corners
+  and ``powerdown_outputs`` fails at each of them.

@@ -33,14 +33,14 @@ One leaf block a file in `cells/`; `detector` and `dumlaw` are parents that the 
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `bias` | vdd vss iref vgsq ib_ca ib_det ib_flt | replica squarer on the 10 uA reference, vgsq filter, three 10 uA PMOS outputs |
-| `chargeamp` | vdd vss inp inn outp outn ib | folded cascode, Cf = 1.8 pF, Rf = 1.4 Mohm, CMFB to one input vgs above a 0.18 V tail drop, from ib |
+| `bias` | vdd vss iref vgsq ib_ca ib_det ib_flt en | replica squarer on the 10 uA reference, vgsq filter, three 10 uA PMOS outputs |
+| `chargeamp` | vdd vss inp inn outp outn ib en | folded cascode, Cf = 1.8 pF, Rf = 1.4 Mohm, CMFB to one input vgs above a 0.18 V tail drop, from ib |
 | `detcore` | vss gp gn outp outn cm na nb | four 16/16 um squarers, divider of 26 units of 10 kohm |
-| `erramp` | vdd vss na nb outp outn cms cmi vref ib | folded first stage (52 uA sources of 1000/5 um over 0.24 V strips, about 20 uA folds), Miller second stage, integrating CMFB, polarity clamp, common-mode rescue |
-| `filter` | vdd vss in out ib | unity-gain Sallen-Key, 106 kHz, Q about 0.6, on a folded two-stage amplifier |
+| `erramp` | vdd vss na nb outp outn cms cmi vref ib en | folded first stage (52 uA sources of 1000/5 um over 0.24 V strips, about 20 uA folds), Miller second stage, integrating CMFB, polarity clamp, common-mode rescue |
+| `filter` | vdd vss in out ib en | unity-gain Sallen-Key, 106 kHz, Q about 0.6, on a folded two-stage amplifier |
 | `convdet` | vdd vss inp inn vg out | conventional open-loop detector, for the comparison bench only |
-| `detector` (parent) | vdd vss vp vn outp outn cm vref ib | detcore, erramp, Cc = 12.6 pF, Rb = 200 kohm |
-| `dumlaw` (parent) | vdd vss inp inn iref vout vcm | bias, chargeamp, detector, filter |
+| `detector` (parent) | vdd vss vp vn outp outn cm vref ib en | detcore, erramp, Cc = 12.6 pF, Rb = 200 kohm |
+| `dumlaw` (parent) | vdd vss inp inn iref vout vcm en | bias, chargeamp, detector, filter |
 
 ## Behavioural model
 
@@ -73,6 +73,21 @@ extracted netlist (limit +-0.5 %).
 
 `erramp` has two ports more than the plan: `cms` (the CMFB sense node) and `cmi` (the CMFB input).
 The parent joins them; the loop bench opens the common-mode loop between them.
+
+## Power-down
+
+With en low (1.8 V CMOS, active high) every bias current stops, the replica no longer sinks iref
+(the reference generator is switched off by the same signal), and every output goes to vss. Each
+leaf makes the complement of en with its own inverter, and its switches form the last group of the
+cell. Weak switches pull the mirror gates to the rail that turns their devices off, while the
+cascode gates drift off through their own diodes. The second-stage gates of the error amplifier and
+the filter are clamped to vss by the edge that releases the outputs, which then fall through 150 and
+100 kohm. The charge amplifier's outputs fall fast, ahead of cm. With en high again the channel
+starts as from a supply ramp. The benches `powerdown` (entry from 400 fF with the carrier running,
+then a 40 us hold) and `wake` (a long power-down and a 2 us low pulse at 200 fF) hold the rows
+`powerdown_current`, `powerdown_current_typical`, `powerdown_rails`, `powerdown_outputs` and `wake`.
+Every deck drives en high from a source at vdd through 1 kohm. The Design notes (Power-down) give
+the figures.
 
 ## Results
 
@@ -185,7 +200,9 @@ review: 2.7 mV rms at tt from 100 Hz to 1 MHz, mostly the charge amplifier's com
 
 Planted faults, each applied to a copy by the sign-off's faults check: `cm_reference_on_vdd`
 (caught by `supply_step_peak`), `cf_sized_for_300mv` (Cf of 1.2 pF, which moves the model's cf and
-fails `out200_most`) and, in the core's configuration, `channel_tap_dropped` (caught by DRC).
+fails `out200_most`), `iref_left_to_replica` (iref left to the replica in power-down, so vcm stays
+above vss; caught by `powerdown_outputs`) and, in the core's configuration, `channel_tap_dropped`
+(caught by DRC).
 
 Departures from the plan, each kept in the Design notes: the filter corner is 106 kHz with Q
 near 0.6, the charge amplifier's output common mode is taken from ib rather than vdd (one input vgs
