@@ -86,7 +86,7 @@ the filter are clamped to vss by the edge that releases the outputs, which then 
 starts as from a supply ramp. The benches `powerdown` (entry from 400 fF with the carrier running,
 then a 40 us hold) and `wake` (a long power-down and a 2 us low pulse at 200 fF) hold the rows
 `powerdown_current`, `powerdown_current_typical`, `powerdown_rails`, `powerdown_outputs` and `wake`.
-Every deck drives en high from a source at vdd through 1 kohm. The Design notes (Power-down) give
+Every deck drives en high through 1 kohm from a source that follows vdd. The Design notes (Power-down) give
 the figures.
 
 ## Results
