@@ -64,15 +64,16 @@ psrr: layout model
 	  grep -h '^psrr' build/sweeps/psrr-$$corner/spec/psrr/$$corner/run.log | sed "s/^/$$corner /"; \
 	done
 
-# output noise from .noise with the detector linearized at 200 fF, the tone check of its two
-# linearized paths, and the channel's own 200 fF output for the operating point
+# output noise estimated from .noise with the detector linearized at 200 fF (the deck checks its
+# operating point against its own transient of the channel), and the tone check of its two
+# linearized paths
 noise: layout model
 	mkdir -p $(SWEEPS_OUT)
 	for corner in tt ss_hot ff_cold; do \
 	  out=$(SWEEPS_OUT)/noise-$$corner; \
-	  $(SIGNOFF) sim sweeps/sweeps.toml noise noise_tones channel --corner $$corner --out $$out > $$out.log || exit 1; \
+	  $(SIGNOFF) sim sweeps/sweeps.toml noise noise_tones --corner $$corner --out $$out > $$out.log || exit 1; \
 	  grep '^row' $$out.log; \
-	  for bench in noise noise_tones channel; do \
+	  for bench in noise noise_tones; do \
 	    grep -h -E '^[a-z0-9_]+ = ' $$out/spec/$$bench/$$corner/run.log | sed "s/^/$$corner $$bench /"; \
 	  done; \
 	  sed "s/^/$$corner /" $$out/spec/noise/$$corner/post.log; \

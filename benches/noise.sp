@@ -1,9 +1,11 @@
-dumlaw output noise at 200 fF from .noise, detector linearized at its operating point
+dumlaw output noise estimate at 200 fF from .noise, detector linearized at its operating point
 .include ../cells/bias.spice
 .include ../cells/chargeamp.spice
 .include ../cells/detcore.spice
 .include ../cells/erramp.spice
 .include ../cells/filter.spice
+.include ../cells/detector.spice
+.include ../cells/dumlaw.spice
 .include bridge.inc
 
 .param dcap=200
@@ -67,6 +69,19 @@ xchk3c c3b c3c 0 sky130_fd_pr__res_high_po w=1.41 l=42
 xchk3d c3c 0 0 sky130_fd_pr__res_high_po w=1.41 l=42
 btemp temperature 0 v = temper
 
+* the whole channel on a bridge of its own, for the 200 fF output that the linearized operating
+* point must reproduce
+rexpc exp exp_c 100
+rexnc exn exn_c 100
+xcspc exp_c inpc sky130_fd_pr__cap_mim_m3_1 w={sqrt((c0+dcap*1e-15)/2e-15)} l={sqrt((c0+dcap*1e-15)/2e-15)}
+xcsnc exp_c innc sky130_fd_pr__cap_mim_m3_1 w={sqrt((c0-dcap*1e-15)/2e-15)} l={sqrt((c0-dcap*1e-15)/2e-15)}
+xcrpc exn_c inpc sky130_fd_pr__cap_mim_m3_1 w={sqrt(c0/2e-15)} l={sqrt(c0/2e-15)}
+xcrnc exn_c innc sky130_fd_pr__cap_mim_m3_1 w={sqrt(c0/2e-15)} l={sqrt(c0/2e-15)}
+irefc vdd irefc 10u
+xdut vdd 0 inpc innc irefc voutc vcmc dumlaw
+xcloadc voutc 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xcrefc vcmc 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+
 .control
 * charge amplifier output and coupling ratio at the carrier
 alter vexp acmag = 0.9
@@ -92,6 +107,7 @@ let vo_mv = 1000*(v(outp)-v(cm))
 let out_mv = 1000*(v(vout)-v(vcm))
 echo vo_mv = $&vo_mv
 echo out_mv = $&out_mv
+set out_mv = $&out_mv
 let four_kt = 4*boltz*(v(temperature) + 273.15)
 set four_kt = $&four_kt
 set plot_op = $curplot
@@ -203,6 +219,15 @@ let total_10k_nv = sqrt($linear_10k_nv^2 + ca_mixed_10k_nv^2)
 let total_uv = sqrt($linear_uv^2 + ca_mixed_uv^2)
 echo total_1k_nv = $&total_1k_nv
 echo total_10k_nv = $&total_10k_nv
-echo total_uv = $&total_uv
+echo noise_est_uv = $&total_uv
+
+* the channel itself at 200 fF, against the linearized operating point
+tran 10n 100u 0 20n
+let vo_channel = v(voutc)-v(vcmc)
+meas tran out200 avg vo_channel from=90u to=100u
+let out200_mv = 1000*out200
+echo out200_mv = $&out200_mv
+let noise_point_err_pct = 100*abs($out_mv/out200_mv - 1)
+echo noise_point_err_pct = $&noise_point_err_pct
 .endc
 .end

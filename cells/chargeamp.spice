@@ -13,25 +13,39 @@ xrfp inp outp vss sky130_fd_pr__res_high_po w=0.35 l=1404   ; 1.4 mohm keeps rf*
 xrfn inn outn vss sky130_fd_pr__res_high_po w=0.35 l=1404
 
 * common-mode sense
-xrsp outp cms vss sky130_fd_pr__res_high_po w=0.35 l=1404
-xrsn outn cms vss sky130_fd_pr__res_high_po w=0.35 l=1404
-xcsp cms outp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3   ; bypass keeps the sense pole above the cmfb crossover
-xcsn cms outn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xrsp outp cms vss sky130_fd_pr__res_high_po w=0.35 l=600   ; 600 kohm, its thermal noise sits on the output common mode
+xrsn outn cms vss sky130_fd_pr__res_high_po w=0.35 l=600
+xcsp cms outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; bypass against the cmfb input capacitance
+xcsn cms outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cw_cms cms vss 10f ; wire estimate
 .ends chargeamp_feedback
 
 .subckt chargeamp_core vdd vss inp inn outp outn cms ib
 
-* bias from ib
-xrb ib vbn vss sky130_fd_pr__res_high_po w=0.69 l=52.5   ; 25 kohm lifts the cascode gates 0.25 v above the mirror gate
-xmb0c vbn ib nd0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* quiet root on ib
+* every current of the cell comes from here, and the reference current carries its noise onto
+* the output common mode, so the root and its mirrors are long-channel devices
+xrq ib vbq vss sky130_fd_pr__res_high_po w=0.69 l=42   ; 20 kohm lifts the cascode gates 0.2 v above the mirror gate
+xmq0c vbq ib nq0 vss sky130_fd_pr__nfet_01v8 w=24 l=2 m=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xmq0 nq0 vbq vss vss sky130_fd_pr__nfet_01v8 w=24 l=16 m=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xmq1c vqp ib nq1 vss sky130_fd_pr__nfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xmq1 nq1 vbq vss vss sky130_fd_pr__nfet_01v8 w=24 l=16 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xmqd vqp vqp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 as=23.2 ad=23.2 ps=160.58 pd=160.58   ; l=4 leaves xmq1c 0.15 v at ss_cold
+xmqn nb0 vqp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 m=2 as=23.2 ad=23.2 ps=160.58 pd=160.58
+cw_vbq vbq vss 10f ; wire estimate
+cw_vqp vqp vss 10f ; wire estimate
+
+* bias from the quiet root
+xrb nb0 vbn vss sky130_fd_pr__res_high_po w=0.69 l=52.5   ; 25 kohm lifts the cascode gates 0.25 v above the mirror gate
+xmb0c vbn nb0 nd0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmb0 nd0 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; near 0.2 v of vds, as the tail and the sinks
-xmb1c vbp ib nd1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; holds the source current as vdd moves, 1.1 % per 0.1 v without it
-xmb1 nd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmb1c vbp ib nd1 vss sky130_fd_pr__nfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58   ; holds the source current as vdd moves
+xmb1 nd1 vbq vss vss sky130_fd_pr__nfet_01v8 w=24 l=16 as=6.96 ad=6.96 ps=48.58 pd=48.58   ; long channel on the root, because its noise reaches the sources alone
 xmpd pdx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xmpdc vbp vbpc pdx pdx sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58   ; gives xmpd the vsd of the sources, so the fold current holds
 cw_pdx pdx vss 5f ; wire estimate
 cw_ib ib vss 10f ; wire estimate
+cw_nb0 nb0 vss 10f ; wire estimate
 cw_vbn vbn vss 20f ; wire estimate
 cw_vbp vbp vss 10f ; wire estimate
 
@@ -67,31 +81,61 @@ cw_foldn foldn vss 10f ; wire estimate
 cw_sinkp sinkp vss 5f ; wire estimate
 cw_sinkn sinkn vss 5f ; wire estimate
 
-* common-mode reference from ib, one input vgs above a tail drop
+* common-mode reference from the quiet root, one input vgs above a tail drop
 * vdd must not reach it, because cc carries any step of the output common mode to the
 * input squarer gates and only that pair responds to it
-xmpr pdr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xmprc vref vbpc pdr pdr sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xmrd vref vref refs vss sky130_fd_pr__nfet_01v8 w=7.7 l=0.35 as=2.23 ad=2.23 ps=15.98 pd=15.98   ; 1/26 of an input device at 5 ua, same density
-xrrd refs vss vss sky130_fd_pr__res_high_po w=0.69 l=75.5   ; 36 kohm, 0.18 v keeps the tail in saturation at ff 85 c and the cascodes at ss
-xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-cw_pdr pdr vss 5f ; wire estimate
+xmqr pqr vqp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 m=2 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xmqrc vref0 vbpc pqr pqr sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmrd vref0 vref0 refs vss sky130_fd_pr__nfet_01v8 w=7.7 l=0.35 m=2 as=2.23 ad=2.23 ps=15.98 pd=15.98   ; 1/13 of an input device at 10 ua, same density
+xrrd refs vss vss sky130_fd_pr__res_high_po w=0.69 l=37.75   ; 18 kohm, 0.18 v keeps the tail in saturation at ff 85 c and the cascodes at ss
+cw_pqr pqr vss 5f ; wire estimate
 cw_refs refs vss 5f ; wire estimate
+cw_vref0 vref0 vss 10f ; wire estimate
+
+* reference low-pass, bypassed during start-up
+* its 150 us pole removes the noise that ib brings from the bias block, which no device here
+* can reduce, and the bypass keeps that time constant out of the power-up
+xrlp vref0 vref vss sky130_fd_pr__res_high_po w=0.35 l=6500   ; 6.5 mohm
+xmcl vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=8 as=5.8 ad=5.8 ps=40.58 pd=40.58   ; 23 pf of gate, in inversion at every corner with vref at 0.75 to 0.93 v
+xmbs vref bypass vref0 vref0 sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; own n-well on vref0, so vdd neither weakens nor reaches it
 cw_vref vref vss 10f ; wire estimate
 
-* common-mode error amplifier on the nmos sinks
+* start-up timer
+* xct starts timer at vdd and about 12 na from the quiet root pulls it down, so the bypass
+* opens 115 to 180 us after ib appears, after the end of a 100 us supply ramp
+* a power-down input must pull timer back to vdd while the bias is off
+xct vdd timer sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   ; 2 pf
+xmt1 timer vbq t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmt2 t1 vbq t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmt3 t2 vbq t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmt4 t3 vbq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmbip bypass timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmbin bypass timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+cw_timer timer vss 5f ; wire estimate
+cw_bypass bypass vss 5f ; wire estimate
+
+* common-mode error amplifier, integrating on the sinks
+* the integrator holds the output common mode to vref up to a few hundred khz, where the bias,
+* tail and sink noise would otherwise move it, and xrz sets the crossover as a diode load did
+* both halves of the pair see the same load, so a supply step does not shift its balance
 xmct ctail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmc1 cd1 cms ctail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmc2 cd2 vref ctail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmcp1 cx1 cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmcp1c cd1 vbpc cx1 cx1 sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmcp2 cd2 cd2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmcp3 cx3 cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmcp3c vcmfb vbpc cx3 cx3 sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58   ; both mirror halves cascoded, so vdd does not move the sink current
-xmcn vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xmc1 cd1 cms ctail vss sky130_fd_pr__nfet_01v8 w=40 l=3 as=11.6 ad=11.6 ps=80.58 pd=80.58   ; 120 um2 against flicker noise
+xmc2 cd2 vref ctail vss sky130_fd_pr__nfet_01v8 w=40 l=3 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xmcp1 cd1 cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmcp2 cd2 cd2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmcp3 cx3 cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmcp3c vcmfb vbpc cx3 cx3 sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmcp4 cx4 cd2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmcp4c cn4 vbpc cx4 cx4 sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmcn4 cn4 cn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; small, its pole sits in the loop
+xmcn5 vcmfb cn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrz vcmfb vz vss sky130_fd_pr__res_high_po w=0.69 l=13.5   ; 6.5 kohm
+xmcz vss vz vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=8 as=5.8 ad=5.8 ps=40.58 pd=40.58   ; 23 pf of gate, zero near 1 mhz
 cw_ctail ctail vss 5f ; wire estimate
 cw_cd1 cd1 vss 5f ; wire estimate
-cw_cx1 cx1 vss 5f ; wire estimate
+cw_cd2 cd2 vss 5f ; wire estimate
 cw_cx3 cx3 vss 5f ; wire estimate
+cw_cx4 cx4 vss 5f ; wire estimate
+cw_cn4 cn4 vss 5f ; wire estimate
 cw_vcmfb vcmfb vss 10f ; wire estimate
 .ends chargeamp_core

@@ -208,6 +208,71 @@ Bias mirror error of 12 %
    Cause: a 1.07/16 um NFET mirroring a tenth of the replica suffers the narrow-width effect. Fix: a
    series stack of identical replica units.
 
+Output noise 2.7 mV rms at 200 fF (tt), 95 % of it the charge amplifier's common mode
+   Cause: Cc carries the charge amplifier's output common mode to the input squarer gates above the
+   Rb(Cc + Cgg) corner, and only that pair answers it, so the channel passes it to the output with a
+   gain that peaks near 40 kHz (8.3 at 30 kHz at tt, 10.2 at ss 85 C). The diode-loaded CMFB held
+   the common mode only through its transconductance of about 0.3 mS a side, and the reference took
+   its 0.18 V tail drop from a copy of the current in the PMOS source diode. The 4/1 um NMOS feeding
+   that diode (xmb1) gave 78 % of the noise power. In copies of the noise deck whose folding
+   sources, or whose reference mirror, had their gate fed from a noiseless copy of vbp, its 2.35 mV
+   split into 1.57 mV through the folding sources and the finite CMFB gain and 0.75 mV through the
+   reference current, adding in phase. With every bias net held quiet 0.78 mV remained, from the
+   CMFB's diode mirror, pair and tail, the reference replica and the 1.4 Mohm sense strips. Behind
+   these lay the noise of ib itself, which the bias block brings from its 1 uA branch. A tail drop
+   taken from a copy of ib carries 0.18 V times its relative noise, and that gave 0.44 mV at tt.
+
+   Fix: the CMFB integrates. A 40/3 um pair, each half on a PMOS diode and the second half turned by
+   an NMOS mirror, drives the sink gates through 6.5 kohm and 23 pF. Its zero sits near 1 MHz, so at
+   40 kHz its transconductance is about 25 times that of the diode load it replaces. The crossover
+   is 5.5 to 8.2 MHz (was 9.0 to 13.4 MHz) with 63 to 64 degrees of margin, and a 2 % C0 mismatch
+   leaves 0.5 to 1.6 mV of 1 MHz common mode at the squarer gates (was 0.7 to 1.4 mV, in a one-off
+   AC run of the charge amplifier with its squarer load at tt, ss -40 C and ff 85 C). Every current
+   comes from a long-channel root on ib (24/16 um NMOS, 80/4 um PMOS), which also feeds the PMOS
+   source diode. The reference keeps its form and its level (one input vgs over a 0.18 V drop, now
+   10 uA into 1/13 of an input device over 18 kohm), and a 6.5 Mohm, 23 pF low-pass of 150 us
+   follows it to remove the noise of ib. The sense strips are 600 kohm (were 1.4 Mohm). The two
+   23 pF capacitors are NMOS gates, in inversion at every corner (vref 0.76 to 0.93 V, the zero's
+   node 0.64 to 0.75 V). The output common mode stays within 4 mV of its former 0.75 to 0.93 V.
+   Supply power at tt is 1196 uW (was 1151 uW).
+
+   The low-pass would keep the common mode ramping for several hundred us after power-up, so a PMOS
+   switch bypasses it until a timer (2 pF at vdd, discharged by about 12 nA from the root) runs out
+   115 to 180 us after ib appears, after the end of a 100 us supply ramp. The power-up from a 1 us
+   ramp then settles in 42 to 58 us (was 40 to 68 us). The power-down mode must hold the timer node
+   at vdd while the bias is off, so that a wake-up repeats this sequence and settles like a
+   power-up.
+
+   Two side effects were met on the way. A five-transistor CMFB amplifier, with one drain on the
+   diode and one on the integrating node, moved its balance by 0.5 to 2 mV for 0.1 V of vdd and
+   raised the supply step to 6.9 % at ss -40 C. With both drains on diodes the shift is below 3 uV
+   and the step reads 1.8 to 2.8 % (was 2.1 to 3.9 %). With 300 kohm sense strips the least output
+   after the 600 to 100 fF fall read -11.7 mV at ff -40 C. That figure depends on the phase of the
+   overload relaxation at the step, not on the common mode. The unchanged design reads -11.8 mV
+   there with the step at 56 us instead of 60 us. The 600 kohm strips, which load the outputs less,
+   give 42.5 mV (was 41.7 mV).
+
+   The table gives the estimates from ``.noise`` around the linearized detector, at 200 fF from
+   100 Hz to 1 MHz with every poly resistor's noise, on the schematic with the detector core
+   extracted, in uV rms. Before: ``signoff sim sweeps/sweeps.toml noise --corner C``. After:
+   ``signoff run signoff/dumlaw.toml`` (rows ``output_noise`` and ``noise_point``), 2026-12-20. The
+   deck's own transient of the whole channel agrees with its linearized operating point within
+   0.02 to 0.09 %.
+
+   ========= ====== ====== ====================== =========================
+   Corner    Before After  Detector, bias, filter Charge amplifier, after
+   ========= ====== ====== ====================== =========================
+   tt        2665   436    362                    243
+   ss -40 C  2418   309    250                    181
+   ss 85 C   3150   511    427                    280
+   ff -40 C  2170   346    282                    200
+   ff 85 C   2636   555    471                    294
+   ========= ====== ====== ====================== =========================
+
+   The detector's own noise (the Rb strips, the squarers and the error amplifier's sense strips) now
+   sets most of the total. The charge amplifier's common mode is 27 % of the power at ff 85 C, led by
+   its sense strips (202 uV).
+
 Benches
 -------
 
