@@ -80,7 +80,7 @@ xcsnc exp_c innc sky130_fd_pr__cap_mim_m3_1 w={sqrt((c0-dcap*1e-15)/2e-15)} l={s
 xcrpc exn_c inpc sky130_fd_pr__cap_mim_m3_1 w={sqrt(c0/2e-15)} l={sqrt(c0/2e-15)}
 xcrnc exn_c innc sky130_fd_pr__cap_mim_m3_1 w={sqrt(c0/2e-15)} l={sqrt(c0/2e-15)}
 irefc vdd irefc 10u
-xdut vdd 0 inpc innc irefc voutc vcmc dumlaw
+xdut vdd 0 inpc innc irefc voutc vcmc en dumlaw
 xcloadc voutc 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 xcrefc vcmc 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 

@@ -103,7 +103,6 @@ cw_vref vref vss 10f ; wire estimate
 * start-up timer
 * xct starts timer at vdd and about 12 na from the quiet root pulls it down, so the bypass
 * opens 115 to 180 us after ib appears, after the end of a 100 us supply ramp
-* a power-down input must pull timer back to vdd while the bias is off
 xct vdd timer sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   ; 2 pf
 xmt1 timer vbq t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmt2 t1 vbq t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -151,6 +150,12 @@ xoff_nd1 nd1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1
 xoff_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xoff_cd1 cd1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xoff_vcmfb vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_vqp vqp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_nq0 nq0 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_nq1 nq1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_cd2 cd2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_cn4 cn4 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xon_timer timer en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; resets the start-up timer within the 2 us pulse, so a wake-up gets the bypass as a power-up does
 xoff_outp outp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; fast, since gp and gn would follow outputs that fall after cm below vss
 xoff_outn outn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 cw_enb enb vss 5f ; wire estimate
