@@ -311,9 +311,9 @@ Output noise 2.7 mV rms at 200 fF (tt), 95 % of it the charge amplifier's common
    The low-pass would keep the common mode ramping for several hundred us after power-up, so a PMOS
    switch bypasses it until a timer (2 pF at vdd, discharged by about 12 nA from the root) runs out
    115 to 180 us after ib appears, after the end of a 100 us supply ramp. The power-up from a 1 us
-   ramp then settles in 42 to 58 us (was 40 to 68 us). The power-down mode must hold the timer node
-   at vdd while the bias is off, so that a wake-up repeats this sequence and settles like a
-   power-up.
+   ramp then settles in 42 to 58 us (was 40 to 68 us). While en is low a pfet of 1/0.5 um (xon_timer)
+   holds the timer node at vdd, so that a wake-up repeats this sequence and settles like a
+   power-up, also after a 2 us low pulse.
 
    Two side effects were met on the way. A five-transistor CMFB amplifier, with one drain on the
    diode and one on the integrating node, moved its balance by 0.5 to 2 mV for 0.1 V of vdd and
@@ -512,8 +512,8 @@ reference generator is switched off by the same signal, so the replica no longer
      - pgate
      -
    * - chargeamp
-     - ib, vbn, nd0, nd1, vcmfb, outp, outn
-     - vbp, cd1
+     - ib, vbn, nd0, nd1, nq0, nq1, cn4, vcmfb, outp, outn
+     - vbp, vqp, cd1, cd2, and the start-up timer
      - vbpc, vbnc
    * - erramp
      - ib, vcmfb, y, z, o1a, o1b, and outp, outn through 150 kohm
