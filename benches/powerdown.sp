@@ -30,6 +30,7 @@ save v(vdd) i(vdd) v(vout) v(vcm) v(inp) v(inn) v(xdut.outp) v(xdut.outn) v(xdut
 + v(xdut.xdet.xamp.o1a) v(xdut.xdet.xamp.o1b) v(xdut.xflt.xamplifier.o1)
 + v(xdut.outp_ca) v(xdut.outn_ca) v(xdut.cm) v(xdut.xdet.xamp.ma) v(xdut.xdet.xamp.mb)
 + v(xdut.xflt.xnetwork.x) v(xdut.xflt.y) v(xdut.xflt.xamplifier.z)
++ v(xdut.xca.xcore.t1) v(xdut.xca.xcore.t2) v(xdut.xca.xcore.t3)
 tran 10n 130u 0 20n
 
 * settled level before the power-down
@@ -85,6 +86,9 @@ let inner = min(inner, vecmin(v(xdut.xdet.xamp.mb)))
 let inner = min(inner, vecmin(v(xdut.xflt.xnetwork.x)))
 let inner = min(inner, vecmin(v(xdut.xflt.y)))
 let inner = min(inner, vecmin(v(xdut.xflt.xamplifier.z)))
+let inner = min(inner, vecmin(v(xdut.xca.xcore.t1)))
+let inner = min(inner, vecmin(v(xdut.xca.xcore.t2)))
+let inner = min(inner, vecmin(v(xdut.xca.xcore.t3)))
 let inner_least_mv = 1000*inner
 echo inner_least_mv = $&inner_least_mv
 .endc
