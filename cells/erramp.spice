@@ -76,8 +76,7 @@ xczc zc vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * the cascode drain-to-well diodes hold o1a and o1b near na once the squarers take the whole source
 * current, so the outputs themselves are pulled down
 xmz z vcmfb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmiz z vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xcz z vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   ; 1.8 pF on the 2 uA pull-up, so the 2 MHz dips of vcmfb in overload cannot fire it
+xmiz z vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58   ; 0.5 uA, so xmz holds z low down to the 2 MHz dips of vcmfb in overload
 xmqa outp z vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmqb outn z vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
