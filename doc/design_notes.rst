@@ -169,7 +169,7 @@ Overload held at 600 fF relaxed at ff -40 C
 
    The fold is short only at the peaks. With the rescue's pull-down devices disconnected, ff -40 C
    held 603.4 mV with 0.16 uA of input fold left at the peaks. Folding sources of 65 uA also held it
-   (605.2 mV), at a cost in mismatch that the fix does not have. Fix: a 1.8 pF MIM capacitor (xcz)
+   (605.2 mV), at a cost in mismatch that the fix does not have. First fix: a 1.8 pF MIM capacitor (xcz)
    on z. The pull-up of z then needs about 0.6 us to reach the threshold of xmqa, so a dip that
    lasts part of a carrier half-period leaves z below 0.2 V, while a load that stays starved still
    fires the rescue. The row ``overload_hold`` holds the 600 fF output to 2 % over the last 20 us of the hold.
@@ -216,6 +216,32 @@ Overload held at 600 fF relaxed at ff -40 C
    mode on and off every few microseconds, and the output wanders by 5 to 7 %. Folding sources of
    65 uA together with xcz did not steady it (33.6 % at ff -40 C in the plain ngspice run), so this
    case is open.
+
+Start at ff -40 C held in a common-mode relaxation by the delayed rescue
+   With xcz in place and the charge amplifier's integrating CMFB (Output noise, below), the whole
+   run's start-up bench settled at 551 mV instead of 201 mV after the 1 us supply ramp at ff -40 C,
+   and the wake bench took 130 us there. Cause: the charge amplifier's outputs rose to 1.89 V for
+   about 1 us at start-up, before its CMFB took hold, and Cc carried that step to the squarer gates.
+   The error amplifier was thrown into overload, and from there it did not return. The delayed
+   rescue and the CMFB took turns: z rose within about 1 us, the outputs were pulled down until cm
+   sat near 0.49 V, vcmfb rose and z fell, and the outputs then ran up to 1.9 V with cm near 1.3 V.
+   The period was about 5 us. xcz had put a pole into the rescue's own common-mode loop. Fix: no
+   capacitor on z, and the rescue's pull-up xmiz reduced from 2 uA to 0.5 uA (w 0.5 um, l 4 um).
+   That moves the vcmfb level at which xmz releases z below the 2 MHz dips of vcmfb at 600 fF, so the
+   rescue ignores the dips without any delay. A load that stays starved still fires it. The figures
+   below come from plain ngspice runs of the whole run's start-up deck (1 us ramp only) and of its
+   fall deck (600 fF hold only) at ff -40 C, on the same netlist with the core extracted.
+
+   ======================================  ==================  ===================
+   Rescue at ff -40 C                      Power-up (us)       600 fF hold (%)
+   ======================================  ==================  ===================
+   xcz 1.8 pF, xmiz 2 uA                   never (551 mV)      0.0005 (fall bench)
+   no xcz, xmiz 2 uA                       43.3                25.3
+   xcz 0.6 pF, xmiz 2 uA                   43.4                0.0005
+   xcz 1.8 pF, xmqa and xmqb 1/4 um        never (639 mV)      0.0001
+   no xcz, xmz 32/4 um                     43.3                0.0020
+   no xcz, xmiz 0.5 uA (adopted)           43.3                0.0003
+   ======================================  ==================  ===================
 
 Other blocks
 ------------
