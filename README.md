@@ -193,10 +193,12 @@ Rb-biased squarer gates moved the output by up to 3 % (Design notes, Detector an
 
 `signoff/pending` lists every figure that is not met and every part of the specification that is
 not built: the seeded 50 fF start-up row, which analysis shows out of reach at the specification's
-own mismatch limit and which three recorded attempts left missed. Not run yet: the clamp recovery
-at 20 fF (tt) and 50 fF (ss 85 C) as cases of their own, and the clamp leakage at Vo = +20 mV.
-The output noise, which the specification does not bound, is an open finding of the Design
-review: 2.7 mV rms at tt from 100 Hz to 1 MHz, mostly the charge amplifier's common-mode noise.
+own mismatch limit and which three recorded attempts left missed (its `out_of_reach` names their
+records in `doc/records/`). A chopped squarer mode is expected to reach it. Not run yet: the clamp
+recovery at 20 fF (tt) and 50 fF (ss 85 C) as cases of their own, the clamp leakage at
+Vo = +20 mV, and supply ramps longer than 100 us with en following vdd, which need en held low
+until the supply is final (Design review, V1). The 800 fF hold wanders by several percent at the
+cold corners and has no row.
 
 Planted faults, each applied to a copy by the sign-off's faults check: `cm_reference_on_vdd`
 (caught by `supply_step_peak`), `cf_sized_for_300mv` (Cf of 1.2 pF, which moves the model's cf and
@@ -207,4 +209,6 @@ above vss; caught by `powerdown_outputs`) and, in the core's configuration, `cha
 Departures from the plan, each kept in the Design notes: the filter corner is 106 kHz with Q
 near 0.6, the charge amplifier's output common mode is taken from ib rather than vdd (one input vgs
 above a 0.18 V tail drop, 0.76 to 0.92 V), the folding sources are 52 uA with their own gate
-reference, Cc is 12.6 pF and Rb is 200 kohm.
+reference, Cc is 12.6 pF and Rb is 200 kohm. The charge amplifier's CMFB integrates, and its
+reference is low-passed behind a start-up bypass with a timer (Output noise). Its two 23 pF
+capacitors are NMOS gates, in inversion at every corner, rather than MIM.
