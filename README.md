@@ -48,11 +48,13 @@ One leaf block a file in `cells/`; `detector` and `dumlaw` are parents that the 
 OpenVAF and loaded by ngspice as an OSDI device. It holds the charge amplifier's gain with its
 Rf Cf high-pass and loop-gain error, the detector as the integrator that the error amplifier is,
 dVo/dt = gl (ka^2 v^2 + e0 - Vo^2) with ka = a/beta and e0 = E/beta^2, so that the 2 MHz ripple
-comes out of the same equation, the detector's output common mode, and the filter's two poles and
-offset. The bench `model` (`model/run.py`) simulates each block in a short deck at the corner it
-is run at, fits the parameters (`model/fit.py`), runs the model at 200 fF on the same bridge,
+comes out of the same equation, the detector's output common mode, the filter's two poles and
+offset, and the power-down input en (vout and vcm to vss, the detector state discharged). The
+bench `model` (`model/run.py`) simulates each block in a short deck at the corner it is run at, fits the parameters (`model/fit.py`), runs the model at 200 fF on the same bridge,
 carrier and ADC load as the transistor benches, runs the transistor channel at 200 fF in a run of
-its own, and prints their difference as `err200_pct` (row `model_agreement`).
+its own, and prints their difference as `err200_pct` (row `model_agreement`). It also prints the
+model's outputs 30 us into a power-down (`model_off_mv`) and its 200 fF output 100 us after en
+rises again against the steady value (`model_wake_err_pct`).
 
 ## Detector core layout
 
