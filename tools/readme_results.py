@@ -59,7 +59,8 @@ def with_netlist(table):
     lines = table.splitlines()
     out = [lines[0].rstrip("|").rstrip() + " | Detector core |", lines[1].rstrip("|").rstrip() + "|---|"]
     for line in lines[2:]:
-        about = line.split("|")[1].strip()
+        # signoff escapes a pipe inside a cell as \|
+        about = re.split(r"(?<!\\)\|", line)[1].strip().replace("\\|", "|")
         if about not in kinds:
             sys.exit(f"error: the table's row '{about}' is not a row of the configuration")
         out.append(line.rstrip("|").rstrip() + f" | {kinds[about]} |")

@@ -99,47 +99,55 @@ From `signoff run signoff/dumlaw.toml`, 2026-12-20, verdict OPEN. Every block bu
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Detector core |
 |---|---|---|---|---|---|---|---|---|
-| output at dC = 200 fF, the reference for the gain spread | at least 150, at most 250 | 203.19 | mV | tt | 203.19 | 203.19 | met on the schematic | extracted |
-| output at dC = 200 fF, lowest corner | at least 150 | 201.15 | mV | ff_cold | 201.15 | 204.17 | met on the schematic | extracted |
-| output at dC = 200 fF, highest corner | at most 250 | 204.17 | mV | ss_hot | 201.15 | 204.17 | met on the schematic | extracted |
-| conventional detector, output change from 0 to 200 fF | at least 1 | 21.672 | mV | tt | 21.672 | 21.672 | met on the schematic | extracted |
-| conventional detector, lowest corner | at least 1 | 13.647 | mV | ff_hot | 13.647 | 37.983 | met on the schematic | extracted |
-| conventional detector, highest corner | at most 1800 | 37.983 | mV | ss_cold | 13.647 | 37.983 | met on the schematic | extracted |
-| largest deviation from the least-squares line through the origin at 50, 100, 200, 400 fF | at most 3 | 0.71026 | % FS | ss_cold | 0.10602 | 0.71026 | met on the schematic | extracted |
-| deviation at 20 fF from the least-squares line through the origin at 50 to 400 fF | at most 3 | 0.38563 | % FS | tt | 0.38563 | 0.38563 | met on the schematic (stretch) | extracted |
-| output ripple at 400 fF, settled | at most 2 | 0.6125 | mV pp | ff_cold | 0.1031 | 0.6125 | met on the schematic | extracted |
+| output at dC = 200 fF, the reference for the gain spread | at least 150, at most 250 | 202.9 | mV | tt | 202.9 | 202.9 | met on the schematic | extracted |
+| output at dC = 200 fF, lowest corner | at least 150 | 200.87 | mV | ff_cold | 200.87 | 203.88 | met on the schematic | extracted |
+| output at dC = 200 fF, highest corner | at most 250 | 203.88 | mV | ss_hot | 200.87 | 203.88 | met on the schematic | extracted |
+| conventional detector, output change from 0 to 200 fF | at least 1 | 21.611 | mV | tt | 21.611 | 21.611 | met on the schematic | extracted |
+| conventional detector, lowest corner | at least 1 | 13.597 | mV | ff_hot | 13.597 | 37.897 | met on the schematic | extracted |
+| conventional detector, highest corner | at most 1800 | 37.897 | mV | ss_cold | 13.597 | 37.897 | met on the schematic | extracted |
+| largest deviation from the least-squares line through the origin at 50, 100, 200, 400 fF | at most 3 | 0.71018 | % FS | ss_cold | 0.10651 | 0.71018 | met on the schematic | extracted |
+| deviation at 20 fF from the least-squares line through the origin at 50 to 400 fF | at most 3 | 0.58334 | % FS | tt | 0.58334 | 0.58334 | met on the schematic (stretch) | extracted |
+| output ripple at 400 fF, settled | at most 2 | 0.6157 | mV pp | ff_cold | 0.105 | 0.6157 | met on the schematic | extracted |
 | dC step 100 to 300 fF, settled to 1 % | at most 40 | 13.81 | us | ss_hot | 6.34 | 13.81 | met on the schematic | extracted |
-| supply power at 200 fF | at most 1400 | 1151.4 | uW | tt | 1151.4 | 1151.4 | met on the schematic | extracted |
-| charge amplifier and detector at 200 fF, untrimmed | at most 0.04 | 0.029908 | sigma/mean | tt, sigma/mean of 30 samples | 0.029908 | 0.029908 | met on the schematic | extracted |
-| charge amplifier differential loop | at least 50 | 79.447 | deg | ss_cold | 79.447 | 80.363 | met | not in the bench |
-| charge amplifier common-mode feedback | at least 50 | 86.182 | deg | ss_cold | 86.182 | 87.315 | met | not in the bench |
-| detector loop at 400 fF | at least 50 | 97.89 | deg | ff_hot | 97.89 | 105.65 | met on the schematic | extracted |
-| error amplifier common-mode feedback | at least 50 | 71.606 | deg | ss_cold | 71.606 | 86.215 | met on the schematic | extracted |
-| output stage with the 2 pF sampling load | at least 50 | 75.445 | deg | ff_cold | 75.445 | 82.515 | met | not in the bench |
-| supply ramp with 200 fF carrier present, output within 1 % of final | at most 100 | 67.75 | us | ss_hot | 40.24 | 67.75 | met on the schematic | extracted |
-| power-up at zero carrier, then 50 fF applied, output within 1 % of final | at most 100 | 81.24 | us | ss_hot | 29.94 | 81.24 | met on the schematic | extracted |
+| supply power at 200 fF | at most 1400 | 1194.3 | uW | tt | 1194.3 | 1194.3 | met on the schematic | extracted |
+| charge amplifier and detector at 200 fF, untrimmed | at most 0.04 | 0.033299 | sigma/mean | tt, sigma/mean of 30 samples | 0.033299 | 0.033299 | met on the schematic | extracted |
+| charge amplifier differential loop | at least 50 | 79.751 | deg | ss_cold | 79.751 | 80.493 | met | not in the bench |
+| charge amplifier common-mode feedback | at least 50 | 62.849 | deg | ss_cold | 62.849 | 64.332 | met | not in the bench |
+| detector loop at 400 fF | at least 50 | 97.947 | deg | ff_hot | 97.947 | 105.58 | met on the schematic | extracted |
+| error amplifier common-mode feedback | at least 50 | 71.567 | deg | ss_cold | 71.567 | 85.186 | met on the schematic | extracted |
+| output stage with the 2 pF sampling load | at least 50 | 75.431 | deg | ff_cold | 75.431 | 82.5 | met | not in the bench |
+| supply ramp with 200 fF carrier present, output within 1 % of final | at most 100 | 57.21 | us | ss_hot | 39.8 | 57.21 | met on the schematic | extracted |
+| power-up at zero carrier, then 50 fF applied, output within 1 % of final | at most 100 | 78.81 | us | ss_hot | 24.07 | 78.81 | met on the schematic | extracted |
 | squarer gate overdrive set by the replica bias | at least 250 | 276.56 | mV | ff_cold | 276.56 | 417.14 | met on the schematic | not in the bench |
-| model against transistors, 200 fF output | at most 3 | 0.052793 | % | ff_hot | 0.008881 | 0.052793 | met on the schematic | extracted, against the model |
-| least folded-branch current of the error amplifier over the last carrier cycles, 50 to 400 fF | at least 3 | 9.1171 | uA | ss_cold | 9.1171 | 18.03 | met on the schematic | extracted |
-| power-up at zero carrier, then 50 fF applied, over mismatch seeds | at most 100 | 150.01 | us | tt sample 10 | 19.2 | 150.01 | missed on the schematic | extracted |
-| power-up at zero carrier, then 200 fF applied, settled to 1 % of the same part's steady 200 fF output, over mismatch seeds | at most 100 | 16.94 | us | tt sample 10 | 12.2 | 16.94 | met on the schematic | extracted |
-| filter input swept over the detector output range, largest gain error | at most 0.1 | 0.0051491 | % | ss_hot | 0.002577 | 0.0051491 | met on the schematic | not in the bench |
+| model against transistors, 200 fF output | at most 3 | 0.053878 | % | ff_hot | 0.0064214 | 0.053878 | met on the schematic | extracted, against the model |
+| least folded-branch current of the error amplifier over the last carrier cycles, 50 to 400 fF | at least 3 | 9.1173 | uA | ss_cold | 9.1173 | 18.021 | met on the schematic | extracted |
+| power-up at zero carrier, then 50 fF applied, over mismatch seeds | at most 100 | 150.01 | us | tt sample 6 | 24.1 | 150.01 | missed on the schematic | extracted |
+| power-up at zero carrier, then 200 fF applied, settled to 1 % of the same part's steady 200 fF output, over mismatch seeds | at most 100 | 17.26 | us | tt sample 10 | 12.44 | 17.26 | met on the schematic | extracted |
+| filter input swept over the detector output range, largest gain error | at most 0.1 | 0.0051486 | % | ss_hot | 0.0025771 | 0.0051486 | met on the schematic | not in the bench |
 | least vds - vdsat of every filter device over the input sweep | at least 50 | 79.06 | mV | ss_cold | 79.06 | 134.45 | met on the schematic | not in the bench |
-| least squarer vds at 400 fF less (Vov + 0.1 V) | at least 0 | 713.14 | mV | ss_cold | 713.14 | 713.14 | met on the schematic | extracted |
+| least squarer vds at 400 fF less (Vov + 0.1 V) | at least 0 | 713.08 | mV | ss_cold | 713.08 | 713.08 | met on the schematic | extracted |
 | gate of the folding pmos cascodes at 400 fF | at least 100 | 278.5 | mV | ss_cold | 278.5 | 278.5 | met on the schematic | extracted |
-| levels before and after the 100 to 300 fF step against the deck's own steady 100 and 300 fF runs | at most 2 | 0.07737 | % | ss_hot | 0.0003218 | 0.07737 | met on the schematic | extracted |
-| dC step 300 to 100 fF, settled to 1 % of the step | at most 40 | 29.71 | us | ss_hot | 10.85 | 29.71 | met on the schematic | extracted |
-| dC step 600 to 100 fF, settled to 1 % of its final value | at most 50 | 34.14 | us | ss_hot | 19.21 | 34.14 | met on the schematic | extracted |
-| least output, averaged over a carrier period, after the 600 to 100 fF step; below zero the loop sign reverses and the polarity clamp takes over | at least 0 | 41.676 | mV | ff_cold | 41.676 | 101.57 | met on the schematic | extracted |
-| 100 fF levels after both falls against the deck's own steady 100 fF runs | at most 2 | 0.04458 | % | ss_hot | 0.00039907 | 0.04458 | met on the schematic | extracted |
-| 200 fF output at 0.9 and 1.1 MHz against its value at 1 MHz | at most 1 | 0.12428 | % | ff_cold | 0.033305 | 0.12428 | met on the schematic | extracted |
-| 200 fF output through a 100 mV supply step in 1 us toward mid-range and back, largest excursion | at most 5 | 3.9311 | % | ss_cold | 2.0957 | 3.9311 | met on the schematic | extracted |
-| 200 fF output from 40 us after each supply edge until the next, largest distance from its value before the step | at most 1 | 0.43484 | % | ss_hot | 0.36864 | 0.43484 | met on the schematic | extracted |
-| output at 200 fF with a fixed-value (off-chip) sensor, the reference for its spread | at least 150, at most 250 | 202.23 | mV | tt | 202.23 | 202.23 | met on the schematic (stretch) | extracted |
-| output at 200 fF with a fixed-value (off-chip) sensor, lowest corner; Cf's cap corner then adds to the spread | at least 150 | 180.05 | mV | ss_cold | 180.05 | 227.14 | met on the schematic (stretch) | extracted |
-| output at 200 fF with a fixed-value (off-chip) sensor, highest corner | at most 250 | 227.14 | mV | ff_hot | 180.05 | 227.14 | met on the schematic (stretch) | extracted |
+| levels before and after the 100 to 300 fF step against the deck's own steady 100 and 300 fF runs | at most 2 | 0.078485 | % | ss_hot | 0.00049939 | 0.078485 | met on the schematic | extracted |
+| dC step 300 to 100 fF, settled to 1 % of the step | at most 40 | 29.74 | us | ss_hot | 10.86 | 29.74 | met on the schematic | extracted |
+| dC step 600 to 100 fF, settled to 1 % of its final value | at most 50 | 34.02 | us | ss_hot | 19.26 | 34.02 | met on the schematic | extracted |
+| least output, averaged over a carrier period, after the 600 to 100 fF step; below zero the loop sign reverses and the polarity clamp takes over | at least 0 | 93.207 | mV | ff_cold | 93.207 | 101.36 | met on the schematic | extracted |
+| 100 fF levels after both falls against the deck's own steady 100 fF runs | at most 2 | 0.042666 | % | ss_hot | 0.00039968 | 0.042666 | met on the schematic | extracted |
+| 200 fF output at 0.9 and 1.1 MHz against its value at 1 MHz | at most 1 | 0.12396 | % | ff_cold | 0.035314 | 0.12396 | met on the schematic | extracted |
+| 200 fF output through a 100 mV supply step in 1 us toward mid-range and back, largest excursion | at most 5 | 2.8334 | % | ss_hot | 1.783 | 2.8334 | met on the schematic | extracted |
+| 200 fF output from 40 us after each supply edge until the next, largest distance from its value before the step | at most 1 | 0.60187 | % | ss_hot | 0.43121 | 0.60187 | met on the schematic | extracted |
+| output at 200 fF with a fixed-value (off-chip) sensor, the reference for its spread | at least 150, at most 250 | 201.94 | mV | tt | 201.94 | 201.94 | met on the schematic (stretch) | extracted |
+| output at 200 fF with a fixed-value (off-chip) sensor, lowest corner; Cf's cap corner then adds to the spread | at least 150 | 179.86 | mV | ss_cold | 179.86 | 226.7 | met on the schematic (stretch) | extracted |
+| output at 200 fF with a fixed-value (off-chip) sensor, highest corner | at most 250 | 226.7 | mV | ff_hot | 179.86 | 226.7 | met on the schematic (stretch) | extracted |
+| 600 fF held for 60 us, output averaged over each carrier period from 40 to 60 us, largest distance from their mean | at most 2 | 0.0027372 | % | ss_hot | 0.00033786 | 0.0027372 | met on the schematic | extracted |
+| output noise at 200 fF from 100 Hz to 1 MHz, an estimate from .noise around the linearized detector, every poly resistor's noise included | at most 600 | 555.24 | uV | ff_hot | 309.08 | 555.24 | met on the schematic | extracted |
+| output of the noise estimate's linearized operating point against the same deck's transient of the whole channel at 200 fF | at most 1 | 0.091256 | % | ff_cold | 0.016782 | 0.091256 | met on the schematic | extracted |
+| supply current with en low and iref off, averaged over the last 5 us of a 40 us hold entered from 400 fF | at most 10 | 0.0091131 | uA | ff_hot | 0.0067994 | 0.0091131 | met on the schematic | extracted |
+| supply current with en low and iref off at typical, averaged over the last 5 us of a 40 us hold | at most 1 | 0.0068264 | uA | tt | 0.0068264 | 0.0068264 | met on the schematic | extracted |
+| least margin of inp, inn, outp, outn, gp, gn, o1a, o1b and the filter's o1 to -0.3 V and vdd + 0.3 V, over a 400 fF run into a 40 us power-down | at least 0 | 237.68 | mV | ff_cold | 237.68 | 248.47 | met on the schematic | extracted |
+| larger of \|V(vout)\| and \|V(vcm)\| at the end of the 40 us hold | at most 10 | 4.0826 | mV | ss_hot | 1.7494 | 4.0826 | met on the schematic | extracted |
+| output within 1 % of final after en rises at 200 fF, worse of a long power-down and a 2 us low pulse | at most 100 | 56.96 | us | ss_cold | 35.46 | 56.96 | met on the schematic | extracted |
 
-Goal figures: gain_spread = 0.01001, gain_spread_fixed = 0.1232, spread_ratio = 75.22.
+Goal figures: gain_spread = 0.01001, gain_spread_fixed = 0.1226, spread_ratio = 75.28.
 
 <!-- end of results -->
 
