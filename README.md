@@ -207,8 +207,9 @@ own mismatch limit and which three recorded attempts left missed (its `out_of_re
 records in `doc/records/`). A chopped squarer mode is expected to reach it. Not run yet: the clamp
 recovery at 20 fF (tt) and 50 fF (ss 85 C) as cases of their own, the clamp leakage at
 Vo = +20 mV, and supply ramps longer than 100 us with en following vdd, which need en held low
-until the supply is final (Design review, V1). The 800 fF hold wanders by several percent at the
-cold corners and has no row.
+until the supply is final (Design review, V1). The 800 fF hold (twice full scale) has no row and
+is not steady: over its last 20 us it wanders by 16.6 % at tt, 23.0 % at ss -40 C and 3.2 % at
+ff -40 C, and holds at both hot corners.
 
 Planted faults, each applied to a copy by the sign-off's faults check: `cm_reference_on_vdd`
 (caught by `supply_step_peak`), `cf_sized_for_300mv` (Cf of 1.2 pF, which moves the model's cf and
