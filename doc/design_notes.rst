@@ -218,8 +218,8 @@ Overload held at 600 fF relaxed at ff -40 C
    case is open.
 
 Start at ff -40 C held in a common-mode relaxation by the delayed rescue
-   With xcz in place and the charge amplifier's integrating CMFB (Output noise, below), the whole
-   run's start-up bench settled at 551 mV instead of 201 mV after the 1 us supply ramp at ff -40 C,
+   With xcz in place and the charge amplifier's integrating CMFB (Output noise, below), the
+   start-up bench of ``signoff run signoff/dumlaw.toml`` (2026-12-20) settled at 551 mV instead of 201 mV after the 1 us supply ramp at ff -40 C,
    and the wake bench took 130 us there. Cause: the charge amplifier's outputs rose to 1.89 V for
    about 1 us at start-up, before its CMFB took hold, and Cc carried that step to the squarer gates.
    The error amplifier was thrown into overload, and from there it did not return. The delayed
@@ -242,6 +242,13 @@ Start at ff -40 C held in a common-mode relaxation by the delayed rescue
    no xcz, xmz 32/4 um                     43.3                0.0020
    no xcz, xmiz 0.5 uA (adopted)           43.3                0.0003
    ======================================  ==================  ===================
+
+   The whole run with the adopted rescue (``signoff run signoff/dumlaw.toml``, 2026-12-20) holds
+   600 fF within 0.0027 % at every corner, and the least output after the fall to 100 fF is
+   93.2 mV (ff -40 C). The 800 fF hold, which has no row, is steady at both hot corners and wanders
+   by 16.6 % at tt, 23.0 % at ss -40 C and 3.2 % at ff -40 C, where the squarers outdraw the
+   folding sources over much of each period and the rescue switches the common mode, as with the
+   first fix. This case stays open.
 
 Other blocks
 ------------
