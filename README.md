@@ -195,8 +195,8 @@ The project needs these tools, which the machine provides:
 
 The circuits are SPICE; the model is compiled by `make model`, and the detector core's GDS is
 drawn by `make layout`, both into build/. `.ci/run` installs what it uses and calls `make test`,
-which took 955 s of wall time on 8 cores for a fresh clone on 2026-12-20 (both configurations,
-the model bench included). Simulations run at reltol = 1e-5, because at 1e-4 ngspice's charge error on the
+which took 1462 s of wall time on 8 cores for a fresh clone on 2026-12-20 (both configurations,
+the model, noise, power-down and wake benches and the three circuit faults included). Simulations run at reltol = 1e-5, because at 1e-4 ngspice's charge error on the
 Rb-biased squarer gates moved the output by up to 3 % (Design notes, Detector and error amplifier).
 
 ## Open items
