@@ -25,7 +25,7 @@ xccn outn_ca gn sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 xrbp cm gp 0 sky130_fd_pr__res_high_po w=0.35 l=215
 xrbn cm gn 0 sky130_fd_pr__res_high_po w=0.35 l=215
 xcore 0 gp gn xp xn cm na nb detcore
-xamp vdd 0 na nb outp outn cms cmi vcm ib_det en erramp
+xamp vdd 0 na nb gp gn cm outp outn cms cmi vcm ib_det en erramp
 vcminj cmi cms dc 0 ac 0
 icminj 0 cmi dc 0 ac 0
 vtp0 ip0 outp dc 0 sin(0 {tone} 50000)

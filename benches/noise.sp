@@ -55,7 +55,7 @@ cshortp gxp 0 1f   ; raised to 1 F for the gain from delta alone
 cshortn gxn 0 1f
 
 xcore 0 gp gn outp outn cm na nb detcore
-xamp vdd 0 na nb outp outn cms cms vcm ib_det en erramp
+xamp vdd 0 na nb gp gn cm outp outn cms cms vcm ib_det en erramp
 xflt vdd 0 outp vout ib_flt en filter
 
 * kit strips on 1 uA, for their noise against 4kT/R: an rb strip, rf and a four-unit divider arm

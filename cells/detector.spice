@@ -7,7 +7,7 @@ xrbp cm gp vss sky130_fd_pr__res_high_po w=0.35 l=215   ; 200 kohm, 2.8 us with 
 xrbn cm gn vss sky130_fd_pr__res_high_po w=0.35 l=215
 
 xcore vss gp gn outp outn cm na nb detcore
-xamp vdd vss na nb outp outn cms cms vref ib en erramp
+xamp vdd vss na nb gp gn cm outp outn cms cms vref ib en erramp
 
 cw_gp gp vss 15f   ; estimate
 cw_gn gn vss 15f   ; estimate

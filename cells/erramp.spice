@@ -1,4 +1,4 @@
-.subckt erramp vdd vss na nb outp outn cms cmi vref ib en
+.subckt erramp vdd vss na nb gp gn cm outp outn cms cmi vref ib en
 
 * bias reference
 xdn0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
@@ -17,6 +17,21 @@ xrsa vdd sa vss sky130_fd_pr__res_high_po w=30 l=408.5   ; 12000 um2, 0.02 % of 
 xrsb vdd sb vss sky130_fd_pr__res_high_po w=30 l=408.5
 xmsa na vbf sa vdd sky130_fd_pr__pfet_01v8 w=1000 l=5 as=290 ad=290 ps=2000.58 pd=2000.58   ; 5000 um2 for matching, wider adds drain capacitance at na
 xmsb nb vbf sb vdd sky130_fd_pr__pfet_01v8 w=1000 l=5 as=290 ad=290 ps=2000.58 pd=2000.58
+
+* fold boost, off below about 300 fF
+* a quarter-size copy of the input squarers on gp and gn draws more than a 10/16 reference at cm
+* only on the carrier peaks of a large input, and its excess, smoothed and copied seven times into
+* both folding nodes, keeps the fold above the squarers' peak current up to twice full scale
+* the copies into na and nb are equal, so the boost moves no balance and is off at 200 fF
+xmbr rr cm vss vss sky130_fd_pr__nfet_01v8 w=10 l=16 as=2.9 ad=2.9 ps=20.58 pd=20.58   ; threshold, 1.25 times the copy's quiescent current
+xpbr rr rr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xpbt rd rr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmba rd gp vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmbb rd gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpbd rd rd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcbd vdd rd sky130_fd_pr__cap_mim_m3_1 w=50 l=50   ; 5 pF on the diode itself, so the copies carry its mean current and not that of a smoothed gate
+xpba na rd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=7 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xpbb nb rd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=7 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * pmos cascodes in their own wells
 xmca o1a vbpc na na sky130_fd_pr__pfet_01v8 w=200 l=0.15 as=58 ad=58 ps=400.58 pd=400.58   ; short channel for a low vsg, so na can sit 0.5 V below vdd
@@ -102,6 +117,8 @@ cw_vbnc vbnc vss 10f   ; estimate
 cw_vbf vbf vss 10f   ; estimate
 cw_y y vss 5f   ; estimate
 cw_z z vss 5f   ; estimate
+cw_rr rr vss 5f   ; estimate
+cw_rd rd vss 10f   ; estimate
 
 * power-down
 * o1a and o1b are clamped hard by the edge that releases the outputs, which then fall through
@@ -117,6 +134,7 @@ xoff_dc2 dc2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.
 xoff_dk dk en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xoff_y y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xoff_z z enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_rd rd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xoff_o1a o1a enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xoff_o1b o1b enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xoff_outp outp enb offp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; on the output side, so that the strip's capacitance stays off the second-stage pole

@@ -3,6 +3,7 @@
 The table holds time (s) and output (V). The output is averaged over each whole carrier period
 of the window, and the figure is the largest distance of those averages from their mean, in
 percent of that mean. A mean that is not positive means the loop went the wrong way, and fails.
+With --least, the least of those averages is printed too, in mV.
 """
 import argparse
 
@@ -41,17 +42,25 @@ def hold_deviation(times, values, start, stop):
     return 100 * numpy.abs(averages - mean).max() / mean, mean
 
 
+def least_average(times, values, start, stop):
+    return period_averages(times, values, start, stop).min()
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table")
     parser.add_argument("--name", required=True)
     parser.add_argument("--window", nargs=2, type=float, required=True, metavar=("FROM_US", "TO_US"))
+    parser.add_argument("--least", metavar="NAME", help="also print the least period average (mV) as NAME")
     arguments = parser.parse_args()
 
     rows = read_table(arguments.table, 2)
+    times, values = [row[0] for row in rows], [row[1] for row in rows]
     start, stop = (1e-6 * edge for edge in arguments.window)
-    deviation, _ = hold_deviation([row[0] for row in rows], [row[1] for row in rows], start, stop)
+    deviation, _ = hold_deviation(times, values, start, stop)
     emit(arguments.name, deviation)
+    if arguments.least:
+        emit(arguments.least, 1000 * least_average(times, values, start, stop))
 
 
 if __name__ == "__main__":

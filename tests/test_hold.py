@@ -5,7 +5,7 @@ import pytest
 
 from conftest import figures
 from measure.data import MeasureError
-from measure.hold import hold_deviation, period_averages
+from measure.hold import hold_deviation, least_average, period_averages
 
 
 def hold_wave(level=0.6, swing=0.0, period=17e-6, ripple=5e-3, end=120e-6):
@@ -57,6 +57,19 @@ def test_larger_bump_sets_the_figure_in_either_order_and_sign(bumps):
     assert deviation == pytest.approx(100 * abs(0.5 + larger - mean) / mean, rel=1e-3)
 
 
+@pytest.mark.parametrize("bumps", [[(42e-6, -0.03), (55e-6, -0.01)], [(42e-6, -0.01), (55e-6, -0.03)]])
+def test_least_average_is_the_deeper_dip_in_either_order(bumps):
+    times, values = bump_wave(bumps)
+    assert least_average(times, values, 40e-6, 60e-6) == pytest.approx(0.47, rel=1e-6)
+
+
+def test_least_average_of_a_slow_swing_known_answer():
+    # the lowest of twenty period averages of a 20 us sine lies sin(pi/20)/(pi/20) of the swing down
+    times, values = hold_wave(level=0.5, swing=0.1, period=20e-6)
+    expected = 0.5 - 0.1 * math.sin(math.pi / 20) / (math.pi / 20) * math.cos(math.pi / 20)
+    assert least_average(times, values, 40e-6, 60e-6) == pytest.approx(expected, rel=1e-3)
+
+
 def test_averages_take_whole_periods_of_the_window():
     times, values = bump_wave([(39e-6, 0.05), (60e-6, 0.05)])
     averages = period_averages(times, values, 40e-6, 60e-6)
@@ -86,6 +99,15 @@ def test_script_prints_the_figure(tmp_path, script):
     code, out, _ = script("measure.hold", path, "--name", "hold600_dev_pct", "--window", "40", "60")
     assert code == 0
     assert figures(out)["hold600_dev_pct"] == pytest.approx(19.67, abs=0.05)
+
+
+def test_script_prints_the_least_average(tmp_path, script):
+    path = tmp_path / "hold.txt"
+    write(path, *bump_wave([(45e-6, -0.05)]))
+    code, out, _ = script("measure.hold", path, "--name", "hold800_dev_pct", "--window", "40", "60",
+                          "--least", "hold800_least_mv")
+    assert code == 0
+    assert figures(out)["hold800_least_mv"] == pytest.approx(450.0, rel=1e-4)
 
 
 def test_missing_file_exits_nonzero(tmp_path, script):
