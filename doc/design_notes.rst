@@ -250,6 +250,68 @@ Start at ff -40 C held in a common-mode relaxation by the delayed rescue
    folding sources over much of each period and the rescue switches the common mode, as with the
    first fix. This case stays open.
 
+Twice full scale read in range at the cold corners
+   An 800 fF input (twice full scale) held for 60 us read 399.2 mV at ff -40 C (``signoff sim
+   signoff/dumlaw.toml fall --corner ff_cold``, 2026-12-20, detector core extracted, the rest
+   schematic), which is the 400 fF level and below the same corner's 602.9 mV at 600 fF. At ss -40 C
+   the carrier-period average relaxed between about 440 and 660 mV, and at tt it wandered between
+   600 and 780 mV. Cause: the squarers' mean signal current ran the fold out. The input pair's
+   current at a gate swing u is 2K(Vov^2 + u^2), so its mean rises by K u^2 and its 2 MHz peak by
+   twice that. At 800 fF and ff -40 C the mean rise is about 24 uA against a fold of about 22 uA,
+   so the mean fold itself reached zero, and the feedback pair, which carries the same mean, starved
+   nb as well. The loads then starved and the common-mode rescue fired on every carrier cycle (pulses
+   of about 115 uA, 26 uA on average), o1a was driven below vss through the Miller capacitor, and the
+   outputs swung rail to rail. At ss -40 C the mean fold kept about 8 uA, but na fell to 0.25 V on
+   every peak, where the input squarers are in triode and their clipped current no longer carries
+   the mean of the square. As the output approached about 655 mV the nb fold dipped far enough for
+   the rescue to fire, which threw the output down to about 440 mV, and the approach began again.
+   The polarity clamp never acted.
+
+   Fix: a fold that grows with the signal, in the error amplifier. A quarter-size copy of the input
+   squarers (two 4/16 um devices on gp and gn) draws from a PMOS diode against a 10/16 um reference
+   at cm, so the diode conducts only where the copy's current exceeds 1.25 times its quiescent
+   value. Seven-fold copies of the diode's current feed na and nb alike. A 5 pF MIM capacitor sits
+   on the diode's own gate and drain, so that the copies carry the diode's mean current. A first
+   cut smoothed the copies' gate through 200 kohm instead, and because the diode conducts only on
+   the carrier peaks, the smoothed gate voltage gave the copies about a tenth of the diode's mean
+   current (0.5 uA of boost at ss -40 C). The boost is off at 200 fF at every corner, because the
+   copy's peak current stays below the threshold there, so it takes no part in E or in the 200 fF
+   mismatch. It tracks K over corners, because the copy is the squarers' own device. The other way,
+   a limit on the signal ahead of the squarers, was not taken. A MOS clamp across Cf conducts
+   about 1 % of the signal current some 200 mV below the level at which it limits, so it would take
+   the 400 fF linearity before it held 800 fF, and the fixed fold of about 50 uA needed to cover the
+   800 fF peak would more than double the sources' and loads' share of the mismatch.
+
+   Inner nodes over 40 to 60 us of the 800 fF hold, plain ngspice runs of the fall deck as
+   ``signoff sim`` writes it with only the 800 fF hold kept and the nodes and device currents saved
+   (detector core extracted, the rest schematic). The fold is the current of xmca or xmcb, the
+   rescue that of xmqa.
+
+   =====================  ==========  =========  =======  =========  ==========  ============
+   Case                   Mean, least Deviation  na least Least fold Mean fold   Rescue peak,
+                          (mV)        (%)        (V)      a/b (uA)   a/b (uA)    mean (uA)
+   =====================  ==========  =========  =======  =========  ==========  ============
+   ff -40 C, before       419, 395    21.3       0.33     0 / 0      10.6 / 14.2 116 / 25.7
+   ss -40 C, before       573, 447    22.1       0.25     0 / 0      7.8 / 8.8   134 / 12.0
+   ff -40 C, with boost   775, 775    0.0001     1.42     2.6 / 9.4  19.3 / 19.1 0 / 0
+   ss -40 C, with boost   676, 676    0.0001     0.46     0 / 6.3    16.3 / 25.3 0 / 0
+   =====================  ==========  =========  =======  =========  ==========  ============
+
+   The fall bench with the boost (``signoff sim signoff/dumlaw.toml fall --corner CORNER``,
+   2026-12-20, detector core extracted, the rest schematic) gives the 800 fF hold below, and every
+   other row of the bench still holds.
+
+   ========  ==============  ===============  ===============  ===========  ==========
+   Corner    800 fF least    hold800_dev_pct  600 fF output    least_mv     recover_us
+             (mV)            (%)              (mV)
+   ========  ==============  ===============  ===============  ===========  ==========
+   tt        793.9           0.0007           see run          98.0         20.5
+   ss -40 C  675.5           0.0001           see run          96.2         15.7
+   ss 85 C   665.5           0.00004          see run          98.4         35.3
+   ff -40 C  774.7           0.0005           see run          96.9         12.3
+   ff 85 C   772.4           0.0004           see run          98.6         28.9
+   ========  ==============  ===============  ===============  ===========  ==========
+
 Other blocks
 ------------
 
