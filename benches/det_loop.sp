@@ -24,6 +24,9 @@ xccp outp_ca gp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 xccn outn_ca gn sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 xrbp cm gp 0 sky130_fd_pr__res_high_po w=0.35 l=215
 xrbn cm gn 0 sky130_fd_pr__res_high_po w=0.35 l=215
+* gate offsets through rb, 0 except in the common-mode loop's operating point
+igap cm gp dc 0
+igan gn cm dc 0
 xcore 0 gp gn xp xn cm na nb detcore
 xamp vdd 0 na nb outp outn cms cmi vcm ib_det en erramp
 vcminj cmi cms dc 0 ac 0
@@ -50,21 +53,6 @@ xccprobe ccp 0 sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 .control
 set wr_singlescale
 
-* common-mode loop, tian, at the quiescent point without carrier
-alter vcminj ac=1
-ac dec 20 1k 100meg
-let tv = -v(cms)/v(cmi)
-alter vcminj ac=0
-alter icminj ac=1
-ac dec 20 1k 100meg
-let iy = i(vcminj)
-let ti = -iy/(1-iy)
-let tcm = (ac1.tv*ti-1)/(ac1.tv+ti+2)
-let tcm_re = real(tcm)
-let tcm_im = imag(tcm)
-wrdata cmloop.txt tcm_re tcm_im
-alter icminj ac=0
-
 * coupling ratio
 alter vgq ac=1
 alter vcc ac=1
@@ -80,7 +68,7 @@ alter vgq ac=0
 alter vcc ac=0
 
 * differential loop, tones with the carrier present
-save v(xp) v(xn) v(outp) v(outn) v(na) v(nb) v(vcm) v(xamp.vbpc)
+save v(xp) v(xn) v(outp) v(outn) v(na) v(nb) v(vcm) v(xamp.vbpc) v(gp) v(gn) v(cm) v(cms) v(cmi) i(vcminj)
 tran 10n 120u 0 20n
 meas tran na_min min v(na) from=100u to=120u
 meas tran nb_min min v(nb) from=100u to=120u
@@ -93,5 +81,57 @@ echo vbpc_mv = $&vbpc_mv
 let vx = v(xp)-v(xn)
 let vy = v(outp)-v(outn)
 wrdata dmloop.txt vx vy
+
+* common-mode loop, tian, in the 400 fF state of the run above
+* without carrier the solver stops at the polarity clamp or on the slow drift near vo = 0, and the row is
+* for normal operation: igap and igan hold the gates at cm +- the run's rms gate swing, which gives the
+* squarers the run's mean square and vo, and the carrier leaves their common-mode gain as it is
+let gp_sq = (v(gp)-v(cm))^2
+let gn_sq = (v(gn)-v(cm))^2
+meas tran gp_ms avg gp_sq from=100u to=120u
+meas tran gn_ms avg gn_sq from=100u to=120u
+meas tran vo_tran avg vy from=100u to=120u
+let cm_state_tran_gate_mv = 1000*sqrt((gp_ms+gn_ms)/2)
+let cm_state_tran_vo_mv = 1000*vo_tran
+echo cm_state_tran_gate_mv = $&cm_state_tran_gate_mv
+echo cm_state_tran_vo_mv = $&cm_state_tran_vo_mv
+set gate_mv = $&cm_state_tran_gate_mv
+set tran_vo_mv = $&cm_state_tran_vo_mv
+* the offset currents, set again with the rb of the corner
+let ig = 1e-3*cm_state_tran_gate_mv/200k
+set ig = $&ig
+alter igap dc = $ig
+alter igan dc = $ig
+op
+let igp = $ig*$gate_mv/(1000*(v(gp)-v(cm)))
+let ign = $ig*$gate_mv/(1000*(v(cm)-v(gn)))
+alter igap dc = $&igp
+alter igan dc = $&ign
+op
+* the state: vo above 0 and within 1 % of the run's mean, else no loop gain and the run fails
+let cm_state_gate_mv = 500*(v(gp)-v(gn))
+let cm_state_vo_mv = 1000*(v(outp)-v(outn))
+let cm_state_err_pct = 100*(cm_state_vo_mv/$tran_vo_mv - 1)
+echo cm_state_gate_mv = $&cm_state_gate_mv
+echo cm_state_vo_mv = $&cm_state_vo_mv
+echo cm_state_err_pct = $&cm_state_err_pct
+if (cm_state_vo_mv > 0) & (mag(cm_state_err_pct) < 1)
+  alter vcminj ac=1
+  ac dec 20 1k 100meg
+  let tv = -v(cms)/v(cmi)
+  set tv_plot = $curplot
+  alter vcminj ac=0
+  alter icminj ac=1
+  ac dec 20 1k 100meg
+  let iy = i(vcminj)
+  let ti = -iy/(1-iy)
+  let tcm = ({$tv_plot}.tv*ti-1)/({$tv_plot}.tv+ti+2)
+  let tcm_re = real(tcm)
+  let tcm_im = imag(tcm)
+  wrdata cmloop.txt tcm_re tcm_im
+  alter icminj ac=0
+else
+  echo Error: the operating point of the common-mode loop is not the 400 fF state and no loop gain is written
+end
 .endc
 .end

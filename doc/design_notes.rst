@@ -250,6 +250,66 @@ Start at ff -40 C held in a common-mode relaxation by the delayed rescue
    folding sources over much of each period and the rescue switches the common mode, as with the
    first fix. This case stays open.
 
+Error-amplifier CMFB margin set by the solver's zero-carrier state (tt)
+   The row ``pm_detector_cmfb`` took the common-mode loop at the operating point without carrier,
+   and that point is not unique, so the figure depended on where the DC solver stopped (86.21 or
+   85.10 deg at tt in the power-down entry below). The polarity clamp is a state at every corner:
+   Vo = V(outp) - V(outn) = -17.4 to -18.0 mV, y = 0.23 to 0.47 V, held to the end of runs of 2 to
+   6 ms without carrier. Near Vo = 0 the detector has almost no differential gain, because the
+   feedback squarers' difference goes with Vo squared, so only the small offset term moves the
+   output there, by a few millivolts per millisecond, and the solver can stop on that slope. It
+   stopped at +1.5 mV at ss 85 C and +1.8 mV at ff 85 C (y = 0.09 V), and at tt on the earlier
+   netlist. Runs without carrier from such points reach the clamp: in 1.75 ms at tt after a kick
+   to +9 mV, within 2 ms from +2 mV at both cold corners, and in 3.9 ms at ss 85 C. At ff 85 C the
+   output wandered between +0.05 and +0.6 mV for 6 ms. Cause: a stability figure taken in
+   whichever state the solver found.
+
+   Fix: the bench takes the loop in the state that its row is for, the detector at 400 fF in
+   normal operation. After the differential-loop run, which is left as it was, the deck takes
+   each squarer gate's mean square against cm over 100 to 120 us. Two DC currents through Rb
+   (igap, igan, zero during the transient and open in AC) then hold the gates at cm plus and
+   minus that rms swing, and the Tian pair runs at that point. For square-law squarers this gives
+   the run's mean currents and so its Vo, and the carrier cannot move the pair's common-mode gain,
+   2K(Vov + x) + 2K(Vov - x). The deck prints the point (``cm_state_tran_gate_mv``,
+   ``cm_state_tran_vo_mv``, ``cm_state_gate_mv``, ``cm_state_vo_mv``, ``cm_state_err_pct``). If
+   Vo is not above 0 and within 1 % of the run's mean, it writes no loop gain and prints an error
+   line, which voids the run. Vo agreed within 0.26 % at the five corners and at the six crossed
+   ones (``signoff sim corners/crossed.toml det_loop``, 80.6 to 86.7 deg there). Starting the
+   transient from the other zero-carrier point (+2 mV at tt, the clamp at ss 85 C) left pm_cm_deg
+   as it was within 0.002 deg. Because current sources add nothing to the matrix, pm_deg,
+   sq_margin_mv, vbpc_mv and cc_cgg stay the same to the last printed digit. Two 0 V sources in
+   series with Rb also gave the same common-mode margins within 0.002 deg, but they moved pm_deg
+   by 0.18 deg at ff -40 C through the transient's time steps alone.
+
+   Before and after, from ``signoff sim signoff/dumlaw.toml det_loop --corner CORNER`` (detector
+   core extracted, other blocks schematic) on the bench before and after the fix. The other
+   columns come from plain ngspice runs of the deck that those runs wrote. 400 fF tones: Tian
+   injection of nine common-mode tones (3.05 to 14.45 MHz, placed off the carrier's sidebands) in
+   two transients with the carrier at 400 fF and the differential tones off, taken over 100 to
+   120 us with a 2 ns step, which measures the loop in the 400 fF state itself. Clamp and near
+   zero: the Tian pair at the clamp and at the solver's point near zero, the clamp at the hot
+   corners reached by a nodeset from a 300 us run without carrier started at -18 mV.
+
+   ========  =======  ===============  =========  ======  =====  =========  ==========
+   Corner    pm_deg   pm_cm_deg        pm_cm_deg  400 fF  Clamp  Near zero  Vo at the
+             before,  before (point)   after      tones          (solver's  point (mV)
+             after                     (400 fF)                  point)
+   ========  =======  ===============  =========  ======  =====  =========  ==========
+   tt        100.54   85.19 (clamp)    86.56      86.64   85.19  not found  816.6
+   ss -40 C  105.58   71.57 (clamp)    74.08      75.82   71.57  not found  825.0
+   ss 85 C   98.84    83.58 (+1.5 mV)  83.99      84.22   82.99  83.58      823.7
+   ff -40 C  102.54   84.85 (clamp)    85.55      85.62   84.85  not found  806.7
+   ff 85 C   97.95    84.64 (+1.8 mV)  84.39      84.03   84.75  84.64      805.4
+   ========  =======  ===============  =========  ======  =====  =========  ==========
+
+   pm_deg is the same before and after at each corner. The tone margin is interpolated between
+   tones about 1 MHz apart. Read at the same tones, the AC table gives 86.38, 73.92, 83.86,
+   85.31 and 83.92 deg, so the bench's point is within 0.4 deg of the 400 fF state itself at four
+   corners, and 1.9 deg low (on the safe side) at ss -40 C. No state gives the least margin at
+   every corner. The clamp is lowest at four corners, and 400 fF at ff 85 C, by 0.25 deg. The
+   clamp, where the channel rests at zero carrier and at start-up, keeps 71.6 deg at ss -40 C,
+   the least of all states and corners and 21.6 deg above the row's bar. It is not a row.
+
 Other blocks
 ------------
 
