@@ -36,7 +36,7 @@ One leaf block a file in `cells/`; `detector` and `dumlaw` are parents that the 
 | `bias` | vdd vss iref vgsq ib_ca ib_det ib_flt en | replica squarer on the 10 uA reference, vgsq filter, three 10 uA PMOS outputs |
 | `chargeamp` | vdd vss inp inn outp outn ib en | folded cascode, Cf = 1.8 pF, Rf = 1.4 Mohm, CMFB to one input vgs above a 0.18 V tail drop, from ib |
 | `detcore` | vss gp gn outp outn cm na nb | four 16/16 um squarers, divider of 26 units of 10 kohm |
-| `erramp` | vdd vss na nb outp outn cms cmi vref ib en | folded first stage (52 uA sources of 1000/5 um over 0.24 V strips, about 20 uA folds), Miller second stage, integrating CMFB, polarity clamp, common-mode rescue |
+| `erramp` | vdd vss na nb gp gn cm outp outn cms cmi vref ib en | folded first stage (52 uA sources of 1000/5 um over 0.24 V strips, about 20 uA folds), fold boost for overload, Miller second stage, integrating CMFB, polarity clamp, common-mode rescue |
 | `filter` | vdd vss in out ib en | unity-gain Sallen-Key, 106 kHz, Q about 0.6, on a folded two-stage amplifier |
 | `convdet` | vdd vss inp inn vg out | conventional open-loop detector, for the comparison bench only |
 | `detector` (parent) | vdd vss vp vn outp outn cm vref ib en | detcore, erramp, Cc = 12.6 pF, Rb = 200 kohm |
@@ -73,8 +73,12 @@ run (`signoff run signoff/detcore.toml`, 2026-12-20) gave SIGNOFF PASS: no DRC e
 KLayout, an LVS match, 5435 um2, and a pair balance within 2.1e-8 % at all five corners on the
 extracted netlist (limit +-0.5 %).
 
-`erramp` has two ports more than the plan: `cms` (the CMFB sense node) and `cmi` (the CMFB input).
-The parent joins them; the loop bench opens the common-mode loop between them.
+`erramp` has five ports more than the plan: `cms` (the CMFB sense node) and `cmi` (the CMFB input),
+which the parent joins and the loop bench opens, and `gp`, `gn` and `cm`, which drive the fold
+boost. The boost is a quarter-size copy of the input squarers on gp and gn. Above a threshold of
+1.25 times its quiescent current, set by a reference at cm, its excess is copied seven times into
+both folding nodes, so the fold covers the squarers' mean and peak current up to twice full scale.
+It is off at 200 fF at every corner (Design notes, Twice full scale read in range).
 
 ## Power-down
 
