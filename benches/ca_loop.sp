@@ -34,8 +34,8 @@ cwirep outp 0 20f
 cwiren outn 0 20f
 xccp outp gp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 xccn outn gn sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
-xrbp gp detcm vss sky130_fd_pr__res_high_po w=0.35 l=215
-xrbn gn detcm vss sky130_fd_pr__res_high_po w=0.35 l=215
+xrbp gp detcm vss sky130_fd_pr__res_high_po w=0.35 l=107.5
+xrbn gn detcm vss sky130_fd_pr__res_high_po w=0.35 l=107.5
 xmsqp detna gp vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xmsqn detna gn vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
 

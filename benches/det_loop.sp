@@ -22,8 +22,8 @@ xca vdd 0 inp inn outp_ca outn_ca ib_ca en chargeamp
 * common mode: the cmfb sense node cms against the cmfb input cmi, for tian injection
 xccp outp_ca gp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 xccn outn_ca gn sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
-xrbp cm gp 0 sky130_fd_pr__res_high_po w=0.35 l=215
-xrbn cm gn 0 sky130_fd_pr__res_high_po w=0.35 l=215
+xrbp cm gp 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
+xrbn cm gn 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
 xcore 0 gp gn xp xn cm na nb detcore
 xamp vdd 0 na nb outp outn cms cmi vcm ib_det en erramp
 vcminj cmi cms dc 0 ac 0

@@ -25,8 +25,8 @@ cw_outp_ca outp_ca 0 20f
 cw_outn_ca outn_ca 0 20f
 xclp outp_ca glp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 xcln outn_ca gln sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
-xrlp cml glp 0 sky130_fd_pr__res_high_po w=0.35 l=215
-xrln cml gln 0 sky130_fd_pr__res_high_po w=0.35 l=215
+xrlp cml glp 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
+xrln cml gln 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
 xmlp vdd glp 0 0 sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xmln vdd gln 0 0 sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
 cw_glp glp 0 15f
@@ -47,8 +47,8 @@ edp gp gxp delta 0 0.5
 edn gxn gn delta 0 0.5
 xccp cmca gxp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 xccn cmca gxn sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
-xrbp cm gxp 0 sky130_fd_pr__res_high_po w=0.35 l=215
-xrbn cm gxn 0 sky130_fd_pr__res_high_po w=0.35 l=215
+xrbp cm gxp 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
+xrbn cm gxn 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
 cw_gp gp 0 15f
 cw_gn gn 0 15f
 cshortp gxp 0 1f   ; raised to 1 F for the gain from delta alone
@@ -61,7 +61,7 @@ xflt vdd 0 outp vout ib_flt en filter
 * kit strips on 1 uA, for their noise against 4kT/R: an rb strip, rf and a four-unit divider arm
 * the corner models leave the strips noisy, so the circuit above needs no noise sources of its own
 ichk1 0 chk1 dc 1u ac 0
-xchk1 chk1 0 0 sky130_fd_pr__res_high_po w=0.35 l=215
+xchk1 chk1 0 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
 ichk2 0 chk2 dc 1u ac 0
 xchk2 chk2 0 0 sky130_fd_pr__res_high_po w=0.35 l=1404
 ichk3 0 chk3 dc 1u ac 0

@@ -3,8 +3,8 @@
 * coupling and gate bias, as for the detector's input pair
 xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2   ; 12.6 pF, as the detector
 xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
-xrbp vg gp vss sky130_fd_pr__res_high_po w=0.35 l=215   ; 200 kohm, as the detector
-xrbn vg gn vss sky130_fd_pr__res_high_po w=0.35 l=215
+xrbp vg gp vss sky130_fd_pr__res_high_po w=0.35 l=107.5   ; 100 kohm, as the detector
+xrbn vg gn vss sky130_fd_pr__res_high_po w=0.35 l=107.5
 
 * squarer pair
 xm1 out gp vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58

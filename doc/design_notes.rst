@@ -378,6 +378,86 @@ Output noise 2.7 mV rms at 200 fF (tt), 95 % of it the charge amplifier's common
    sets most of the total. The charge amplifier's common mode is 27 % of the power at ff 85 C, led by
    its sense strips (202 uV).
 
+Output noise 555 uV rms at ff 85 C, 8 % below its row
+   Cause: the contribution file of the noise bench at ff 85 C (``contributions.txt`` of
+   ``signoff sim signoff/dumlaw.toml noise --corner ff_hot``) gave the charge amplifier 291 uV
+   (27 % of the power, led by its two 600 kohm sense strips at 143 uV each), the error amplifier
+   274 uV (24 %, led by its sense strips at 108 uV each), the squarers of the drawn core 270 uV
+   (24 %), the two Rb strips 173 and 131 uV (15 %), the bias block 148 uV (7 %) and the filter
+   83 uV (2 %). The Rb strip on gp was the largest single device (9.7 %), and tt showed the same
+   order. Rb sets two of these paths. Its own noise reaches the input squarer gates below the
+   Rb(Cc + Cgg) corner, and the charge amplifier's output common mode, its sense strips included,
+   reaches them above it. That corner lay at 57 kHz, inside the filter's 106 kHz band, so both
+   paths passed to the output with the gain that the input squarers give a common-mode gate
+   voltage.
+
+   Fix: Rb of 100 kohm (107.5 um strips, 1.4 us with Cc and Cgg). The gain from the charge
+   amplifier's common mode to the output at 30 kHz falls from 8.7 to 5.6 at ff 85 C and from 8.3
+   to 5.6 at tt, and the density of the Rb strips' own noise halves while their corner moves to
+   114 kHz. The strips are half as long and no current is added. The high-pass takes 0.2 to 0.7 %
+   more of the 1 MHz carrier at the gates, so the 200 fF output is 0.7 to 1.2 % lower. The
+   conventional detector's bias resistors follow, as do the copies of the detector input in the
+   noise, det_loop and ca_loop benches and in the model's charge amplifier block. At ff 85 C the
+   core now gives 270 uV (33 %), the error amplifier 236 uV (25 %), the charge amplifier 213 uV
+   (20 %), the Rb strips 136 and 104 uV (13 %), the bias block 108 uV (5 %) and the filter 83 uV
+   (3 %).
+
+   Other single changes gave less on copies of the ff 85 C deck. The charge amplifier's sense strips
+   at 300 kohm gave 537 uV, its CMFB mirror (xmcn4 and xmcn5) at 2/8 um 548 uV, the error
+   amplifier's sense strips at half their length 540 uV and Rb of 150 kohm 516 uV.
+
+   The table gives ``noise_est_uv`` before and after in uV rms, the detector's and the charge
+   amplifier's common-mode shares after, and the gain at 30 kHz from the charge amplifier's common
+   mode (``cm_gain_30k``) before and after. All come from ``signoff sim signoff/dumlaw.toml noise
+   --corner C`` with Rb of 200 kohm (before) and 100 kohm (after), detector core extracted, the
+   other blocks as schematics. The deck's own transient agrees with its linearized operating point
+   within 0.02 to 0.08 % after the change.
+
+   ======== ====== ===== ====================== ================ ==============
+   Corner   Before After Detector, bias, filter Charge amplifier Gain at 30 kHz
+   ======== ====== ===== ====================== ================ ==============
+   tt       436    366   318                    180              8.3 / 5.6
+   ss -40 C 309    258   219                    136              7.2 / 5.0
+   ss 85 C  511    428   375                    205              10.2 / 7.1
+   ff -40 C 346    292   249                    151              5.8 / 3.7
+   ff 85 C  555    471   418                    215              8.7 / 5.6
+   ======== ====== ===== ====================== ================ ==============
+
+   The other rows that the detector input reaches stay met. The second table gives each row at its
+   worst corner. Before is the whole run (``signoff run signoff/dumlaw.toml``, 2026-12-20) and after
+   is ``signoff sim signoff/dumlaw.toml BENCH --corner C`` at every corner, except ``mismatch`` and
+   the seeded start-up, which run 30 seeds at tt. Both have the detector core extracted and the
+   other blocks as schematics. The carrier row rises because the 1.4 us high-pass now sits nearer
+   the carrier. The overload recovery at ss 85 C is 2.3 us slower, and its cause was not examined.
+   The supply power (1194.3 uW at tt), the power-down rows (tt, ss 85 C and ff -40 C) and
+   ``startup_carrier_seeds`` (9 of 30 seeds outside, as before) do not change.
+
+   =========================== ================= =================
+   Row                         Before            After
+   =========================== ================= =================
+   ``out200_typical``, mV      202.90            201.01
+   ``out200_least``, mV        200.87 (ff -40 C) 198.54 (ff -40 C)
+   ``out200_most``, mV         203.88 (ss 85 C)  202.21 (ss 85 C)
+   ``gain_spread``             0.0100            0.0123
+   ``spread_ratio``            75.3              62.1
+   ``supply_step_peak``, %     2.83 (ss 85 C)    1.98 (ss 85 C)
+   ``supply_step_residual``, % 0.60 (ss 85 C)    0.55 (ss 85 C)
+   ``wake``, us                56.96 (ss -40 C)  49.53 (ss -40 C)
+   ``startup_powerup``, us     57.21 (ss 85 C)   48.67 (ss -40 C)
+   ``startup_carrier``, us     78.81 (ss 85 C)   79.83 (ss 85 C)
+   ``pm_chargeamp``, deg       79.75 (ss -40 C)  80.00 (ss -40 C)
+   ``pm_chargeamp_cmfb``, deg  62.85 (ss -40 C)  64.18 (ss -40 C)
+   ``pm_detector``, deg        97.95 (ff 85 C)   97.33 (ff 85 C)
+   ``pm_detector_cmfb``, deg   71.57 (ss -40 C)  71.36 (ss -40 C)
+   ``carrier_frequency``, %    0.124 (ff -40 C)  0.279 (ff -40 C)
+   ``falling_step``, us        29.74 (ss 85 C)   30.20 (ss 85 C)
+   ``overload_recovery``, us   34.02 (ss 85 C)   36.36 (ss 85 C)
+   ``overload_no_clamp``, mV   93.21 (ff -40 C)  95.46 (ss -40 C)
+   ``model_agreement``, %      0.054 (ff 85 C)   0.087 (ff 85 C)
+   ``mismatch``, sigma/mean    0.0333            0.0339
+   ``startup_clamp_seeds``, us 17.26             16.43
+   =========================== ================= =================
+
 Benches
 -------
 

@@ -37,8 +37,8 @@ cw_outn outn 0 20f
 * detector input as the load: cc, rb to vgsq and the squarer gates
 xccp outp gp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 xccn outn gn sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
-xrbp vgsq gp 0 sky130_fd_pr__res_high_po w=0.35 l=215
-xrbn vgsq gn 0 sky130_fd_pr__res_high_po w=0.35 l=215
+xrbp vgsq gp 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
+xrbn vgsq gn 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
 xmp1 na gp 0 0 sky130_fd_pr__nfet_01v8 w=16 l=16 as=2.32 ad=4.64 ps=16.29 pd=32.58
 xmp2 na gn 0 0 sky130_fd_pr__nfet_01v8 w=16 l=16 as=2.32 ad=4.64 ps=16.29 pd=32.58
 vna na 0 {vdd-0.5}   ; the error amplifier holds na about 0.5 V below vdd

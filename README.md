@@ -39,7 +39,7 @@ One leaf block a file in `cells/`; `detector` and `dumlaw` are parents that the 
 | `erramp` | vdd vss na nb outp outn cms cmi vref ib en | folded first stage (52 uA sources of 1000/5 um over 0.24 V strips, about 20 uA folds), Miller second stage, integrating CMFB, polarity clamp, common-mode rescue |
 | `filter` | vdd vss in out ib en | unity-gain Sallen-Key, 106 kHz, Q about 0.6, on a folded two-stage amplifier |
 | `convdet` | vdd vss inp inn vg out | conventional open-loop detector, for the comparison bench only |
-| `detector` (parent) | vdd vss vp vn outp outn cm vref ib en | detcore, erramp, Cc = 12.6 pF, Rb = 200 kohm |
+| `detector` (parent) | vdd vss vp vn outp outn cm vref ib en | detcore, erramp, Cc = 12.6 pF, Rb = 100 kohm |
 | `dumlaw` (parent) | vdd vss inp inn iref vout vcm en | bias, chargeamp, detector, filter |
 
 ## Behavioural model
@@ -220,6 +220,6 @@ above vss; caught by `powerdown_outputs`) and, in the core's configuration, `cha
 Departures from the plan, each kept in the Design notes: the filter corner is 106 kHz with Q
 near 0.6, the charge amplifier's output common mode is taken from ib rather than vdd (one input vgs
 above a 0.18 V tail drop, 0.76 to 0.92 V), the folding sources are 52 uA with their own gate
-reference, Cc is 12.6 pF and Rb is 200 kohm. The charge amplifier's CMFB integrates, and its
+reference, Cc is 12.6 pF and Rb is 100 kohm. The charge amplifier's CMFB integrates, and its
 reference is low-passed behind a start-up bypass with a timer (Output noise). Its two 23 pF
 capacitors are NMOS gates, in inversion at every corner, rather than MIM.
