@@ -22,8 +22,8 @@ xca vdd 0 inp inn outp_ca outn_ca ib_ca en chargeamp
 * common mode: the cmfb sense node cms against the cmfb input cmi, for tian injection
 xccp outp_ca gp sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
 xccn outn_ca gn sky130_fd_pr__cap_mim_m3_1 w=79.2 l=79.2
-xrbp cm gp 0 sky130_fd_pr__res_high_po w=0.35 l=215
-xrbn cm gn 0 sky130_fd_pr__res_high_po w=0.35 l=215
+xrbp cm gp 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
+xrbn cm gn 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
 * gate offsets through rb, 0 except in the common-mode loop's operating point
 igap cm gp dc 0
 igan gn cm dc 0
@@ -98,7 +98,7 @@ echo cm_state_tran_vo_mv = $&cm_state_tran_vo_mv
 set gate_mv = $&cm_state_tran_gate_mv
 set tran_vo_mv = $&cm_state_tran_vo_mv
 * the offset currents, set again with the rb of the corner
-let ig = 1e-3*cm_state_tran_gate_mv/200k
+let ig = 1e-3*cm_state_tran_gate_mv/100k
 set ig = $&ig
 alter igap dc = $ig
 alter igan dc = $ig
