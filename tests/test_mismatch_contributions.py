@@ -90,3 +90,97 @@ def test_render_repeats_the_saved_table(tmp_path, capsys):
     (tmp_path / "results.json").write_text(json.dumps(saved))
     assert contributions.main(["--work", str(tmp_path), "--render"]) == 0
     assert "run on 2026-12-20" in capsys.readouterr().out
+
+
+def test_every_instance_is_in_the_netlist():
+    missing = [(cell, name) for _, members in contributions.GROUPS for cell, name, _ in members
+               if contributions.find_instance(ROOT, cell, name) is None]
+    assert missing == []
+
+
+def test_drawn_cells_follow_the_configuration():
+    assert contributions.drawn_cells() == {"detcore"}
+
+
+def test_copied_deck_stops_after_det200():
+    deck = "title\n.control\ntran 1n 1u\necho det200_mv = $&x\nalterparam dcap=50\nreset\n.endc\n.end\n"
+    text = contributions.shortened(deck)
+    assert text.endswith("echo det200_mv = $&x\n.endc\n.end\n")
+    assert "alterparam" not in text
+    with pytest.raises(contributions.ContributionError):
+        contributions.shortened("title\n.control\n.endc\n.end\n")
+
+
+def test_copy_needs_the_built_layout(tmp_path, monkeypatch):
+    for folder in contributions.COPIED:
+        (tmp_path / folder).mkdir()
+    monkeypatch.setattr(contributions, "ROOT", str(tmp_path))
+    with pytest.raises(contributions.ContributionError, match="make layout model"):
+        contributions.make_copy(str(tmp_path / "copy"))
+
+
+def run_at(nominal, dcap, slopes):
+    rows = [[label, [[name, count, "nfet_01v8", 16, 16, slope, 0.2, "mV"]], 0.0, 0.0]
+            for label, name, count, slope in slopes]
+    for row in rows:
+        spread = math.sqrt(sum(d[1] * (d[5] * d[6]) ** 2 for d in row[1]))
+        row[2:] = [spread, 100 * spread / nominal]
+    return {"corner": "tt", "dcap": dcap, "nominal": nominal, "rows": rows, "date": "2026-12-20"}
+
+
+def test_split_separates_imbalance_from_gain():
+    # a pure E error keeps its mV over both levels, so its relative shift falls by four;
+    # a pure gain error keeps its relative shift
+    first = run_at(200.0, 200, [("Imbalance", "xa", 2, 10.0), ("Gain", "xb", 2, 5.0),
+                               ("Sensor bridge capacitors (testbench)", "xcsp", 1, 3.0)])
+    second = run_at(400.0, 400, [("Imbalance", "xa", 2, 5.0), ("Gain", "xb", 2, 10.0),
+                                ("Sensor bridge capacitors (testbench)", "xcsp", 1, 3.0)])
+    parts, misfit = contributions.split(first, [second])
+    parts = {label: rest for label, _, *rest in parts}
+    assert parts["Imbalance"][0] == pytest.approx(100 * math.sqrt(2) * 10.0 * 0.2 / 200)
+    assert parts["Imbalance"][2] == pytest.approx(0, abs=1e-12)
+    assert parts["Gain"][0] == pytest.approx(0, abs=1e-12)
+    assert parts["Gain"][2] == pytest.approx(100 * math.sqrt(2) * 5.0 * 0.2 / 200)
+    assert parts["Imbalance"][1] is None
+    assert parts["Sensor bridge capacitors (testbench)"] == [None, None, None, None]
+    assert misfit == pytest.approx(0, abs=1e-12)
+
+
+def test_split_over_three_levels_finds_a_fixed_shift():
+    # a fixed shift keeps its slope in mV at every level, while the slope of E falls as 1/V
+    levels = [(200.0, 200), (100.0, 100), (400.0, 400)]
+    runs = [run_at(nominal, dcap, [("Shift", "xa", 1, 10.0), ("Imbalance", "xb", 1, 10.0 * 200 / nominal)])
+            for nominal, dcap in levels]
+    parts, misfit = contributions.split(runs[0], runs[1:])
+    parts = {label: rest for label, _, *rest in parts}
+    assert parts["Shift"][1] == pytest.approx(1.0)
+    assert parts["Shift"][0] == pytest.approx(0, abs=1e-9)
+    assert parts["Shift"][2] == pytest.approx(0, abs=1e-9)
+    assert parts["Imbalance"][0] == pytest.approx(1.0)
+    assert parts["Imbalance"][3] == pytest.approx(0, abs=1e-9)
+    assert misfit == pytest.approx(0, abs=1e-9)
+
+
+def test_split_table_gives_the_share_of_power():
+    first = run_at(200.0, 200, [("Imbalance", "xa", 1, 10.0), ("Gain", "xb", 1, 10.0)])
+    second = run_at(400.0, 400, [("Imbalance", "xa", 1, 5.0), ("Gain", "xb", 1, 20.0)])
+    text = contributions.split_table(first, [second])
+    assert "E carries 50 % of the power at 200 fF, and 1.00 % is left with E trimmed" in text
+    assert "   * - RSS of the groups\n     - 1.41\n     - 1.00\n     - 1.00\n" in text
+
+
+def test_split_needs_the_same_devices():
+    first = run_at(200.0, 200, [("Imbalance", "xa", 1, 10.0)])
+    second = run_at(400.0, 400, [("Imbalance", "xb", 1, 5.0)])
+    with pytest.raises(contributions.ContributionError):
+        contributions.split(first, [second])
+
+
+def test_render_splits_against_other_levels(tmp_path, capsys):
+    for folder, nominal, dcap, slope in (("first", 200.0, 200, 10.0), ("second", 400.0, 400, 5.0)):
+        (tmp_path / folder).mkdir()
+        results = run_at(nominal, dcap, [("Imbalance", "xa", 1, slope)])
+        (tmp_path / folder / "results.json").write_text(json.dumps(results))
+    arguments = ["--work", str(tmp_path / "first"), "--render", "--split", str(tmp_path / "second")]
+    assert contributions.main(arguments) == 0
+    assert "E carries 100 % of the power" in capsys.readouterr().out

@@ -190,7 +190,7 @@ The project needs these tools, which the machine provides:
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` |
 | `make settle-levels` | falls from 400 fF to 25 to 300 fF at tt and ss 85 C (`sweeps/sweeps.toml`) |
 | `make psrr` | output tone against a 10 mV supply tone from 10 kHz to 1 MHz at tt, ss 85 C and ff 85 C |
-| `python3 tools/mismatch_contributions.py` | the mismatch contribution table of the design review |
+| `python3 tools/mismatch_contributions.py` | the mismatch contribution table of the design review, after `make layout model`; runs at other `--dcap` and `--render --split` give its E, offset and gain parts |
 | `python3 tools/readme_results.py` | rewrites the results table above from the last whole run |
 
 The circuits are SPICE; the model is compiled by `make model`, and the detector core's GDS is
