@@ -57,6 +57,8 @@ GROUPS = [
     ("Second-stage source strips", [("erramp", "xr2a", 2)]),
     ("Polarity clamp", [("erramp", "xmk1", 1), ("erramp", "xmk2", 1), ("erramp", "xmcl", 1)]),
     ("Common-mode rescue pull-downs", [("erramp", "xmqa", 2)]),
+    ("Fold boost", [("erramp", "xmba", 1), ("erramp", "xmbb", 1), ("erramp", "xmbr", 1),
+                    ("erramp", "xpba", 1), ("erramp", "xpbb", 1)]),
     ("Coupling capacitors Cc", [("detector", "xccp", 2)]),
     ("Charge amplifier input pair", [("chargeamp", "xminp", 2)]),
     ("Charge amplifier folding sources", [("chargeamp", "xmpsp", 2)]),
