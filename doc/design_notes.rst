@@ -277,7 +277,8 @@ Twice full scale read in range at the cold corners
    current (0.5 uA of boost at ss -40 C). The boost is off at 200 fF at every corner, because the
    copy's peak current stays below the threshold there, so it takes no part in E or in the 200 fF
    mismatch. It tracks K over corners, because the copy is the squarers' own device. The other way,
-   a limit on the signal ahead of the squarers, was not taken. A MOS clamp across Cf conducts
+   a limit on the signal ahead of the squarers, was neither built nor simulated. By hand, a MOS
+   clamp across Cf conducts
    about 1 % of the signal current some 200 mV below the level at which it limits, so it would take
    the 400 fF linearity before it held 800 fF, and the fixed fold of about 50 uA needed to cover the
    800 fF peak would more than double the sources' and loads' share of the mismatch.
@@ -297,19 +298,23 @@ Twice full scale read in range at the cold corners
    ss -40 C, with boost   676, 676    0.0001     0.46     0 / 6.3    16.3 / 25.3 0 / 0
    =====================  ==========  =========  =======  =========  ==========  ============
 
-   The fall bench with the boost (``signoff sim signoff/dumlaw.toml fall --corner CORNER``,
-   2026-12-20, detector core extracted, the rest schematic) gives the 800 fF hold below, and every
-   other row of the bench still holds.
+   The fall bench with the boost and Rb still at 200 kohm (``signoff sim signoff/dumlaw.toml fall
+   --corner CORNER``, 2026-12-20, detector core extracted, the rest schematic) gives the figures
+   below, and every other row of the bench still holds. The 600 fF output is the bench's mean from
+   55 to 60 us (``over_mv``). The copy's gate capacitance lowers the coupling ratio by about 2.7 %,
+   so every level reads that much lower (out200 197.8 mV at tt against 202.9 mV). With Rb of
+   100 kohm added, ss 85 C and ss -40 C gave 665.5 and 675.5 mV at 800 fF and recovered in 37.1
+   and 14.7 us.
 
    ========  ==============  ===============  ===============  ===========  ==========
    Corner    800 fF least    hold800_dev_pct  600 fF output    least_mv     recover_us
              (mV)            (%)              (mV)
    ========  ==============  ===============  ===============  ===========  ==========
-   tt        793.9           0.0007           see run          98.0         20.5
-   ss -40 C  675.5           0.0001           see run          96.2         15.7
-   ss 85 C   665.5           0.00004          see run          98.4         35.3
-   ff -40 C  774.7           0.0005           see run          96.9         12.3
-   ff 85 C   772.4           0.0004           see run          98.6         28.9
+   tt        793.9           0.0007           605.0            98.0         20.5
+   ss -40 C  675.5           0.0001           610.2            96.2         15.7
+   ss 85 C   665.5           0.00004          616.4            98.4         35.3
+   ff -40 C  774.7           0.0005           588.3            96.9         12.3
+   ff 85 C   772.4           0.0004           594.3            98.6         28.9
    ========  ==============  ===============  ===============  ===========  ==========
 
 Error-amplifier CMFB margin set by the solver's zero-carrier state (tt)
