@@ -43,6 +43,8 @@ ROWS = [
     ("fold_current", "Least folded current", "50 to 400 fF", "uA", 1, "core extracted"),
     ("output_noise", "Output noise, estimate from .noise", "200 fF, 100 Hz to 1 MHz", "uV rms", 1, "core extracted"),
     ("overload_hold", "Output wander in overload", "600 fF held, last 20 us", "%", 1, "core extracted"),
+    ("overload_800_least", "Least output at twice full scale", "800 fF held, last 20 us, period means", "mV", 1, "core extracted"),
+    ("overload_hold800", "Output wander at twice full scale", "800 fF held, last 20 us", "%", 1, "core extracted"),
     ("powerdown_current", "Supply current, en low", "iref off", "nA", 1000, "core extracted"),
     ("wake", "Wake-up to 1 % of final", "en rising, 200 fF", "us", 1, "core extracted"),
 ]
