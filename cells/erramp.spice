@@ -18,12 +18,17 @@ xrsb vdd sb vss sky130_fd_pr__res_high_po w=30 l=408.5
 xmsa na vbf sa vdd sky130_fd_pr__pfet_01v8 w=1000 l=5 as=290 ad=290 ps=2000.58 pd=2000.58   ; 5000 um2 for matching, wider adds drain capacitance at na
 xmsb nb vbf sb vdd sky130_fd_pr__pfet_01v8 w=1000 l=5 as=290 ad=290 ps=2000.58 pd=2000.58
 
-* fold boost, off below about 300 fF
-* a quarter-size copy of the input squarers on gp and gn draws more than a 10/16 reference at cm
-* only on the carrier peaks of a large input, and its excess, smoothed and copied seven times into
-* both folding nodes, keeps the fold above the squarers' peak current up to twice full scale
-* the copies into na and nb are equal, so the boost moves no balance and is off at 200 fF
-xmbr rr cm vss vss sky130_fd_pr__nfet_01v8 w=10 l=16 as=2.9 ad=2.9 ps=20.58 pd=20.58   ; threshold, 1.25 times the copy's quiescent current
+* fold boost, off up to full scale
+* a quarter-size copy of the input squarers on gp and gn against an equal pair on a lagged cm and a
+* threshold from ib; above it the copy's excess goes seven times into na and nb alike, so the fold
+* covers the squarers up to twice full scale without moving the balance
+* the reference pair's gate lags cm as gp and gn do through rb, because a reference on cm itself
+* closed a positive common-mode loop in deep overload
+xrbq cm gq vss sky130_fd_pr__res_high_po w=0.35 l=1075   ; 1 mohm with the pair's gates and xcbq, the 1.4 us of rb with cc
+xcbq gq vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+xmbq1 rr gq vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmbq2 rr gq vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmbth rr ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58   ; 1.9 uA, a quarter of the pair's 7.5 uA
 xpbr rr rr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xpbt rd rr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xmba rd gp vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -118,6 +123,7 @@ cw_vbf vbf vss 10f   ; estimate
 cw_y y vss 5f   ; estimate
 cw_z z vss 5f   ; estimate
 cw_rr rr vss 5f   ; estimate
+cw_gq gq vss 5f   ; estimate
 cw_rd rd vss 10f   ; estimate
 
 * power-down

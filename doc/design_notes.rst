@@ -268,9 +268,11 @@ Twice full scale read in range at the cold corners
    The polarity clamp never acted.
 
    Fix: a fold that grows with the signal, in the error amplifier. A quarter-size copy of the input
-   squarers (two 4/16 um devices on gp and gn) draws from a PMOS diode against a 10/16 um reference
-   at cm, so the diode conducts only where the copy's current exceeds 1.25 times its quiescent
-   value. Seven-fold copies of the diode's current feed na and nb alike. A 5 pF MIM capacitor sits
+   squarers (two 4/16 um devices on gp and gn) draws from a PMOS diode against an equal pair whose
+   gate follows cm, plus a threshold of a quarter of the pair's quiescent current (1.9 uA from ib),
+   so the diode conducts only where the copy's mean current passes 1.25 times its quiescent value.
+   Seven-fold copies of the diode's current feed na and nb alike. The first cut took the reference
+   from a 10/16 um device on cm itself, which the entry below replaced. A 5 pF MIM capacitor sits
    on the diode's own gate and drain, so that the copies carry the diode's mean current. A first
    cut smoothed the copies' gate through 200 kohm instead, and because the diode conducts only on
    the carrier peaks, the smoothed gate voltage gave the copies about a tenth of the diode's mean
@@ -298,13 +300,13 @@ Twice full scale read in range at the cold corners
    ss -40 C, with boost   676, 676    0.0001     0.46     0 / 6.3    16.3 / 25.3 0 / 0
    =====================  ==========  =========  =======  =========  ==========  ============
 
-   The fall bench with the boost and Rb still at 200 kohm (``signoff sim signoff/dumlaw.toml fall
+   The fall bench with the first cut of the boost and Rb still at 200 kohm (``signoff sim signoff/dumlaw.toml fall
    --corner CORNER``, 2026-12-20, detector core extracted, the rest schematic) gives the figures
    below, and every other row of the bench still holds. The 600 fF output is the bench's mean from
    55 to 60 us (``over_mv``). The copy's gate capacitance lowers the coupling ratio by about 2.7 %,
    so every level reads that much lower (out200 197.8 mV at tt against 202.9 mV). With Rb of
    100 kohm added, ss 85 C and ss -40 C gave 665.5 and 675.5 mV at 800 fF and recovered in 37.1
-   and 14.7 us.
+   and 14.7 us. The adopted circuit's figures are those of the whole run in the README.
 
    ========  ==============  ===============  ===============  ===========  ==========
    Corner    800 fF least    hold800_dev_pct  600 fF output    least_mv     recover_us
@@ -316,6 +318,24 @@ Twice full scale read in range at the cold corners
    ff -40 C  774.7           0.0005           588.3            96.9         12.3
    ff 85 C   772.4           0.0004           594.3            98.6         28.9
    ========  ==============  ===============  ===============  ===========  ==========
+
+Deep overload oscillated through the boost's reference on cm (ff -40 C)
+   With the first cut of the fold boost, whose threshold device sat on cm, 1400 fF at ff -40 C
+   averaged -185 mV, with 1 us averages swinging from -500 to +450 mV with a period near 20 us,
+   while the amplifier without the boost read 473 mV (plain ngspice runs of the channel deck at the
+   review of the boost). At ff -40 C and 1.62 V, 1000 fF was a 15 us limit cycle between 389 and
+   673 mV. Cause: cm is the divider's centre and follows the output common mode at once, while the
+   copy's gates follow it only through Rb (Cc + Cgg). A rise of the output common mode raised the
+   reference's current, cut the boost, starved the fold and raised the outputs further, a positive
+   common-mode loop of about 0.4 mS a side once the boost was on. Fix: the reference is a pair equal
+   to the copy, with its gate on cm through 1 Mohm and 0.75 pF, which with the pair's own gates gives
+   the 1.4 us of Rb with Cc, so both sides see cm alike and the common-mode terms cancel. The
+   threshold is then a fixed 1.9 uA from ib. Plain ngspice runs of the fall deck as ``signoff sim``
+   writes it, held for 100 us and averaged per carrier period over 80 to 100 us, with the new
+   reference: 1400 fF at ff -40 C 833.3 mV, 800 and 1000 fF at ff -40 C and 1.62 V 695.7 and
+   695.2 mV, all steady within 0.001 %. A reference on vref instead would have cut the loop too, but
+   in overload cm leaves vref and the threshold then moves with it (387 mV at 800 fF, ff -40 C,
+   1.62 V, in the reviewer's run).
 
 Error-amplifier CMFB margin set by the solver's zero-carrier state (tt)
    The row ``pm_detector_cmfb`` took the common-mode loop at the operating point without carrier,
