@@ -75,10 +75,10 @@ extracted netlist (limit +-0.5 %).
 
 `erramp` has five ports more than the plan: `cms` (the CMFB sense node) and `cmi` (the CMFB input),
 which the parent joins and the loop bench opens, and `gp`, `gn` and `cm`, which drive the fold
-boost. The boost is a quarter-size copy of the input squarers on gp and gn. Above a threshold of
-1.25 times its quiescent current, set by a reference at cm, its excess is copied seven times into
-both folding nodes, so the fold covers the squarers' mean and peak current up to twice full scale.
-It is off at 200 fF at every corner (Design notes, Twice full scale read in range).
+boost. The boost is a quarter-size copy of the input squarers on gp and gn. Where its mean current
+passes an equal pair on a lagged cm plus a quarter of that pair's current, its excess is copied
+seven times into both folding nodes, so the fold covers the squarers' current up to twice full
+scale. It is off up to full scale at every corner (Design notes, Twice full scale read in range).
 
 ## Power-down
 
