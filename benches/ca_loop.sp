@@ -38,6 +38,8 @@ xrbp gp detcm vss sky130_fd_pr__res_high_po w=0.35 l=107.5
 xrbn gn detcm vss sky130_fd_pr__res_high_po w=0.35 l=107.5
 xmsqp detna gp vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xmsqn detna gn vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmbsp detna gp vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; the fold boost's copy of the squarers
+xmbsn detna gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 .control
 set num_threads=1

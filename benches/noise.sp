@@ -29,6 +29,8 @@ xrlp cml glp 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
 xrln cml gln 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
 xmlp vdd glp 0 0 sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xmln vdd gln 0 0 sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmlbp vdd glp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; the fold boost's copy of the squarers
+xmlbn vdd gln 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 cw_glp glp 0 15f
 cw_gln gln 0 15f
 ecml cml 0 vcm 0 1

@@ -337,6 +337,16 @@ Deep overload oscillated through the boost's reference on cm (ff -40 C)
    in overload cm leaves vref and the threshold then moves with it (387 mV at 800 fF, ff -40 C,
    1.62 V, in the reviewer's run).
 
+Noise estimate off its own transient after the fold boost (every corner)
+   The first whole run with the fold boost failed ``noise_point`` at every corner, 2.3 to 2.9 %
+   against its 1 % (``signoff run signoff/dumlaw.toml``, 2026-12-20, CI on a fresh clone). Cause:
+   the noise deck measures the coupling ratio on a copy of the detector input, which still held
+   only the 16/16 squarer on each gate, while gp and gn now also carry the boost's 4/16 copy. The
+   linearized point then drove the squarers with a gate swing 2.7 % too large. Fix: the copy in the
+   noise deck carries the boost's 4/16 gates too, and so do the other two copies of the detector
+   input, the charge amplifier's loop bench and the model's charge amplifier block. ``signoff sim
+   signoff/dumlaw.toml noise`` then gave 0.070 % at ff -40 C and 0.043 % at tt.
+
 Error-amplifier CMFB margin set by the solver's zero-carrier state (tt)
    The row ``pm_detector_cmfb`` took the common-mode loop at the operating point without carrier,
    and that point is not unique, so the figure depended on where the DC solver stopped (86.21 or

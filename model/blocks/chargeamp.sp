@@ -41,6 +41,8 @@ xrbp vgsq gp 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
 xrbn vgsq gn 0 sky130_fd_pr__res_high_po w=0.35 l=107.5
 xmp1 na gp 0 0 sky130_fd_pr__nfet_01v8 w=16 l=16 as=2.32 ad=4.64 ps=16.29 pd=32.58
 xmp2 na gn 0 0 sky130_fd_pr__nfet_01v8 w=16 l=16 as=2.32 ad=4.64 ps=16.29 pd=32.58
+xmba na gp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; the fold boost's copy of the squarers
+xmbb na gn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 vna na 0 {vdd-0.5}   ; the error amplifier holds na about 0.5 V below vdd
 cw_gp gp 0 15f
 cw_gn gn 0 15f
