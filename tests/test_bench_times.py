@@ -8,9 +8,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 from bench_times import TimesError, bench_times, table
 
 
-def make_run(top, name, seconds):
-    os.makedirs(top / name)
-    for file, offset in (("run.sp", 0), ("run.log", seconds)):
+def make_run(top, name, seconds, log="run.log"):
+    os.makedirs(top / name, exist_ok=True)
+    for file, offset in (("run.sp", 0), (log, seconds)):
         (top / name / file).write_text("x")
         os.utime(top / name / file, (1000 + offset, 1000 + offset))
 
@@ -19,11 +19,17 @@ def test_known_spans_summed_by_bench_and_fault(tmp_path):
     make_run(tmp_path, "spec/fall/tt", 200)
     make_run(tmp_path, "spec/fall/ss_cold", 100)
     make_run(tmp_path, "spec/mismatch/tt_sample_1", 30)
-    make_run(tmp_path, "faults/cf_sized_for_300mv/spec/channel/tt", 50)
+    make_run(tmp_path, "faults/cf_sized_for_300mv/run/spec/channel/tt", 50)
+    make_run(tmp_path, "faults/cf_sized_for_300mv", 500)
     rows = dict(bench_times(tmp_path))
     assert rows["fall"] == (pytest.approx(300), 2)
     assert rows["mismatch"] == (pytest.approx(30), 1)
     assert rows["fault cf_sized_for_300mv"] == (pytest.approx(50), 1)
+
+
+def test_command_bench_counted_by_its_log(tmp_path):
+    make_run(tmp_path, "spec/model/tt", 120, log="command.log")
+    assert dict(bench_times(tmp_path))["model"] == (pytest.approx(120), 1)
 
 
 @pytest.mark.parametrize("order", [(10, 400), (400, 10)])

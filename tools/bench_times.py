@@ -32,10 +32,10 @@ def span(folder):
 
 
 def run_folders(top):
-    """Every folder below top that holds a run's log, keyed by its path relative to top."""
+    """Every folder below top that holds a deck's or a command's log, keyed by its path relative to top."""
     found = {}
     for folder, _, names in os.walk(top):
-        if "run.log" in names:
+        if "run.log" in names or "command.log" in names:
             found[os.path.relpath(folder, top)] = folder
     return found
 
@@ -50,7 +50,8 @@ def bench_times(run):
         parts = relative.split(os.sep)
         if parts[0] == "spec" and len(parts) == 3:
             key = parts[1]
-        elif parts[0] == "faults" and len(parts) >= 2:
+        elif parts[0] == "faults" and parts[2:4] == ["run", "spec"] and len(parts) == 6:
+            # only the fault's bench runs: its own log spans them all
             key = f"fault {parts[1]}"
         else:
             continue

@@ -103,55 +103,57 @@ From `signoff run signoff/dumlaw.toml`, 2026-12-20, verdict OPEN. Every block bu
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Detector core |
 |---|---|---|---|---|---|---|---|---|
-| output at dC = 200 fF, the reference for the gain spread | at least 150, at most 250 | 202.9 | mV | tt | 202.9 | 202.9 | met on the schematic | extracted |
-| output at dC = 200 fF, lowest corner | at least 150 | 200.87 | mV | ff_cold | 200.87 | 203.88 | met on the schematic | extracted |
-| output at dC = 200 fF, highest corner | at most 250 | 203.88 | mV | ss_hot | 200.87 | 203.88 | met on the schematic | extracted |
-| conventional detector, output change from 0 to 200 fF | at least 1 | 21.611 | mV | tt | 21.611 | 21.611 | met on the schematic | extracted |
-| conventional detector, lowest corner | at least 1 | 13.597 | mV | ff_hot | 13.597 | 37.897 | met on the schematic | extracted |
-| conventional detector, highest corner | at most 1800 | 37.897 | mV | ss_cold | 13.597 | 37.897 | met on the schematic | extracted |
-| largest deviation from the least-squares line through the origin at 50, 100, 200, 400 fF | at most 3 | 0.71018 | % FS | ss_cold | 0.10651 | 0.71018 | met on the schematic | extracted |
-| deviation at 20 fF from the least-squares line through the origin at 50 to 400 fF | at most 3 | 0.58334 | % FS | tt | 0.58334 | 0.58334 | met on the schematic (stretch) | extracted |
-| output ripple at 400 fF, settled | at most 2 | 0.6157 | mV pp | ff_cold | 0.105 | 0.6157 | met on the schematic | extracted |
-| dC step 100 to 300 fF, settled to 1 % | at most 40 | 13.81 | us | ss_hot | 6.34 | 13.81 | met on the schematic | extracted |
-| supply power at 200 fF | at most 1400 | 1194.3 | uW | tt | 1194.3 | 1194.3 | met on the schematic | extracted |
-| charge amplifier and detector at 200 fF, untrimmed | at most 0.04 | 0.033299 | sigma/mean | tt, sigma/mean of 30 samples | 0.033299 | 0.033299 | met on the schematic | extracted |
-| charge amplifier differential loop | at least 50 | 79.751 | deg | ss_cold | 79.751 | 80.493 | met | not in the bench |
-| charge amplifier common-mode feedback | at least 50 | 62.849 | deg | ss_cold | 62.849 | 64.332 | met | not in the bench |
-| detector loop at 400 fF | at least 50 | 97.947 | deg | ff_hot | 97.947 | 105.58 | met on the schematic | extracted |
-| error amplifier common-mode feedback | at least 50 | 71.567 | deg | ss_cold | 71.567 | 85.186 | met on the schematic | extracted |
+| output at dC = 200 fF, the reference for the gain spread | at least 150, at most 250 | 196.05 | mV | tt | 196.05 | 196.05 | met on the schematic | extracted |
+| output at dC = 200 fF, lowest corner | at least 150 | 193.13 | mV | ff_cold | 193.13 | 197.68 | met on the schematic | extracted |
+| output at dC = 200 fF, highest corner | at most 250 | 197.68 | mV | ss_hot | 193.13 | 197.68 | met on the schematic | extracted |
+| conventional detector, output change from 0 to 200 fF | at least 1 | 21.015 | mV | tt | 21.015 | 21.015 | met on the schematic | extracted |
+| conventional detector, lowest corner | at least 1 | 13.101 | mV | ff_hot | 13.101 | 37.083 | met on the schematic | extracted |
+| conventional detector, highest corner | at most 1800 | 37.083 | mV | ss_cold | 13.101 | 37.083 | met on the schematic | extracted |
+| largest deviation from the least-squares line through the origin at 50, 100, 200, 400 fF | at most 3 | 0.74087 | % FS | ss_cold | 0.12073 | 0.74087 | met on the schematic | extracted |
+| deviation at 20 fF from the least-squares line through the origin at 50 to 400 fF | at most 3 | 0.68238 | % FS | tt | 0.68238 | 0.68238 | met on the schematic (stretch) | extracted |
+| output ripple at 400 fF, settled | at most 2 | 0.5374 | mV pp | ff_cold | 0.0919 | 0.5374 | met on the schematic | extracted |
+| dC step 100 to 300 fF, settled to 1 % | at most 40 | 14.03 | us | ss_hot | 6.41 | 14.03 | met on the schematic | extracted |
+| supply power at 200 fF | at most 1400 | 1222.6 | uW | tt | 1222.6 | 1222.6 | met on the schematic | extracted |
+| charge amplifier and detector at 200 fF, untrimmed | at most 0.04 | 0.037079 | sigma/mean | tt, sigma/mean of 30 samples | 0.037079 | 0.037079 | met on the schematic | extracted |
+| charge amplifier differential loop | at least 50 | 80.891 | deg | ss_cold | 80.891 | 81.771 | met | not in the bench |
+| charge amplifier common-mode feedback | at least 50 | 63.371 | deg | ff_cold | 63.371 | 64.832 | met | not in the bench |
+| detector loop at 400 fF | at least 50 | 97.149 | deg | ff_hot | 97.149 | 104.39 | met on the schematic | extracted |
+| error amplifier common-mode feedback | at least 50 | 73.537 | deg | ss_cold | 73.537 | 85.574 | met on the schematic | extracted |
 | output stage with the 2 pF sampling load | at least 50 | 75.431 | deg | ff_cold | 75.431 | 82.5 | met | not in the bench |
-| supply ramp with 200 fF carrier present, output within 1 % of final | at most 100 | 57.21 | us | ss_hot | 39.8 | 57.21 | met on the schematic | extracted |
-| power-up at zero carrier, then 50 fF applied, output within 1 % of final | at most 100 | 78.81 | us | ss_hot | 24.07 | 78.81 | met on the schematic | extracted |
+| supply ramp with 200 fF carrier present, output within 1 % of final | at most 100 | 52.97 | us | ss_cold | 31.52 | 52.97 | met on the schematic | extracted |
+| power-up at zero carrier, then 50 fF applied, output within 1 % of final | at most 100 | 80.6 | us | ss_hot | 26.16 | 80.6 | met on the schematic | extracted |
 | squarer gate overdrive set by the replica bias | at least 250 | 276.56 | mV | ff_cold | 276.56 | 417.14 | met on the schematic | not in the bench |
-| model against transistors, 200 fF output | at most 3 | 0.053878 | % | ff_hot | 0.0064214 | 0.053878 | met on the schematic | extracted, against the model |
-| least folded-branch current of the error amplifier over the last carrier cycles, 50 to 400 fF | at least 3 | 9.1173 | uA | ss_cold | 9.1173 | 18.021 | met on the schematic | extracted |
-| power-up at zero carrier, then 50 fF applied, over mismatch seeds | at most 100 | 150.01 | us | tt sample 6 | 24.1 | 150.01 | missed on the schematic | extracted |
-| power-up at zero carrier, then 200 fF applied, settled to 1 % of the same part's steady 200 fF output, over mismatch seeds | at most 100 | 17.26 | us | tt sample 10 | 12.44 | 17.26 | met on the schematic | extracted |
+| model against transistors, 200 fF output | at most 3 | 0.080227 | % | ff_hot | 0.0066198 | 0.080227 | met on the schematic | extracted, against the model |
+| least folded-branch current of the error amplifier over the last carrier cycles, 50 to 400 fF | at least 3 | 9.6813 | uA | ss_cold | 9.6813 | 18.353 | met on the schematic | extracted |
+| power-up at zero carrier, then 50 fF applied, over mismatch seeds | at most 100 | 150.01 | us | tt sample 6 | 20.81 | 150.01 | missed on the schematic | extracted |
+| power-up at zero carrier, then 200 fF applied, settled to 1 % of the same part's steady 200 fF output, over mismatch seeds | at most 100 | 16.75 | us | tt sample 23 | 12.66 | 16.75 | met on the schematic | extracted |
 | filter input swept over the detector output range, largest gain error | at most 0.1 | 0.0051486 | % | ss_hot | 0.0025771 | 0.0051486 | met on the schematic | not in the bench |
 | least vds - vdsat of every filter device over the input sweep | at least 50 | 79.06 | mV | ss_cold | 79.06 | 134.45 | met on the schematic | not in the bench |
-| least squarer vds at 400 fF less (Vov + 0.1 V) | at least 0 | 713.08 | mV | ss_cold | 713.08 | 713.08 | met on the schematic | extracted |
+| least squarer vds at 400 fF less (Vov + 0.1 V) | at least 0 | 717.46 | mV | ss_cold | 717.46 | 717.46 | met on the schematic | extracted |
 | gate of the folding pmos cascodes at 400 fF | at least 100 | 278.5 | mV | ss_cold | 278.5 | 278.5 | met on the schematic | extracted |
-| levels before and after the 100 to 300 fF step against the deck's own steady 100 and 300 fF runs | at most 2 | 0.078485 | % | ss_hot | 0.00049939 | 0.078485 | met on the schematic | extracted |
-| dC step 300 to 100 fF, settled to 1 % of the step | at most 40 | 29.74 | us | ss_hot | 10.86 | 29.74 | met on the schematic | extracted |
-| dC step 600 to 100 fF, settled to 1 % of its final value | at most 50 | 34.02 | us | ss_hot | 19.26 | 34.02 | met on the schematic | extracted |
-| least output, averaged over a carrier period, after the 600 to 100 fF step; below zero the loop sign reverses and the polarity clamp takes over | at least 0 | 93.207 | mV | ff_cold | 93.207 | 101.36 | met on the schematic | extracted |
-| 100 fF levels after both falls against the deck's own steady 100 fF runs | at most 2 | 0.042666 | % | ss_hot | 0.00039968 | 0.042666 | met on the schematic | extracted |
-| 200 fF output at 0.9 and 1.1 MHz against its value at 1 MHz | at most 1 | 0.12396 | % | ff_cold | 0.035314 | 0.12396 | met on the schematic | extracted |
-| 200 fF output through a 100 mV supply step in 1 us toward mid-range and back, largest excursion | at most 5 | 2.8334 | % | ss_hot | 1.783 | 2.8334 | met on the schematic | extracted |
-| 200 fF output from 40 us after each supply edge until the next, largest distance from its value before the step | at most 1 | 0.60187 | % | ss_hot | 0.43121 | 0.60187 | met on the schematic | extracted |
-| output at 200 fF with a fixed-value (off-chip) sensor, the reference for its spread | at least 150, at most 250 | 201.94 | mV | tt | 201.94 | 201.94 | met on the schematic (stretch) | extracted |
-| output at 200 fF with a fixed-value (off-chip) sensor, lowest corner; Cf's cap corner then adds to the spread | at least 150 | 179.86 | mV | ss_cold | 179.86 | 226.7 | met on the schematic (stretch) | extracted |
-| output at 200 fF with a fixed-value (off-chip) sensor, highest corner | at most 250 | 226.7 | mV | ff_hot | 179.86 | 226.7 | met on the schematic (stretch) | extracted |
-| 600 fF held for 60 us, output averaged over each carrier period from 40 to 60 us, largest distance from their mean | at most 2 | 0.0027372 | % | ss_hot | 0.00033786 | 0.0027372 | met on the schematic | extracted |
-| output noise at 200 fF from 100 Hz to 1 MHz, an estimate from .noise around the linearized detector, every poly resistor's noise included | at most 600 | 555.24 | uV | ff_hot | 309.08 | 555.24 | met on the schematic | extracted |
-| output of the noise estimate's linearized operating point against the same deck's transient of the whole channel at 200 fF | at most 1 | 0.091256 | % | ff_cold | 0.016782 | 0.091256 | met on the schematic | extracted |
-| supply current with en low and iref off, averaged over the last 5 us of a 40 us hold entered from 400 fF | at most 10 | 0.0091131 | uA | ff_hot | 0.0067994 | 0.0091131 | met on the schematic | extracted |
-| supply current with en low and iref off at typical, averaged over the last 5 us of a 40 us hold | at most 1 | 0.0068264 | uA | tt | 0.0068264 | 0.0068264 | met on the schematic | extracted |
-| least margin of inp, inn, outp, outn, gp, gn, o1a, o1b and the filter's o1 to -0.3 V and vdd + 0.3 V, over a 400 fF run into a 40 us power-down | at least 0 | 237.68 | mV | ff_cold | 237.68 | 248.47 | met on the schematic | extracted |
+| levels before and after the 100 to 300 fF step against the deck's own steady 100 and 300 fF runs | at most 2 | 0.10189 | % | ss_hot | 0.00016412 | 0.10189 | met on the schematic | extracted |
+| dC step 300 to 100 fF, settled to 1 % of the step | at most 40 | 30.83 | us | ss_hot | 11.4 | 30.83 | met on the schematic | extracted |
+| dC step 600 to 100 fF, settled to 1 % of its final value | at most 50 | 37.14 | us | ss_hot | 14.41 | 37.14 | met on the schematic | extracted |
+| least output, averaged over a carrier period, after the 600 to 100 fF step; below zero the loop sign reverses and the polarity clamp takes over | at least 0 | 96.188 | mV | ff_cold | 96.188 | 97.569 | met on the schematic | extracted |
+| 100 fF levels after both falls against the deck's own steady 100 fF runs | at most 2 | 0.08495 | % | ss_hot | 0.0001039 | 0.08495 | met on the schematic | extracted |
+| 200 fF output at 0.9 and 1.1 MHz against its value at 1 MHz | at most 1 | 0.27183 | % | ff_cold | 0.089033 | 0.27183 | met on the schematic | extracted |
+| 200 fF output through a 100 mV supply step in 1 us toward mid-range and back, largest excursion | at most 5 | 2.0613 | % | ss_hot | 1.3173 | 2.0613 | met on the schematic | extracted |
+| 200 fF output from 40 us after each supply edge until the next, largest distance from its value before the step | at most 1 | 0.5586 | % | ss_hot | 0.42103 | 0.5586 | met on the schematic | extracted |
+| output at 200 fF with a fixed-value (off-chip) sensor, the reference for its spread | at least 150, at most 250 | 195.13 | mV | tt | 195.13 | 195.13 | met on the schematic (stretch) | extracted |
+| output at 200 fF with a fixed-value (off-chip) sensor, lowest corner; Cf's cap corner then adds to the spread | at least 150 | 174.5 | mV | ss_cold | 174.5 | 217.79 | met on the schematic (stretch) | extracted |
+| output at 200 fF with a fixed-value (off-chip) sensor, highest corner | at most 250 | 217.79 | mV | ff_hot | 174.5 | 217.79 | met on the schematic (stretch) | extracted |
+| 600 fF held for 60 us, output averaged over each carrier period from 40 to 60 us, largest distance from their mean | at most 2 | 0.00061246 | % | ff_hot | 3.6216e-05 | 0.00061246 | met on the schematic | extracted |
+| 800 fF held for 60 us, least output averaged over a carrier period from 40 to 60 us; 1.1 times the 400 fF output, so that an overload never reads in range | at least 450 | 665.54 | mV | ss_hot | 665.54 | 774.79 | met on the schematic | extracted |
+| 800 fF held for 60 us, output averaged over each carrier period from 40 to 60 us, largest distance from their mean | at most 2 | 0.00086223 | % | ff_cold | 3.3142e-06 | 0.00086223 | met on the schematic | extracted |
+| output noise at 200 fF from 100 Hz to 1 MHz, an estimate from .noise around the linearized detector, every poly resistor's noise included | at most 600 | 477.22 | uV | ff_hot | 261.34 | 477.22 | met on the schematic | extracted |
+| output of the noise estimate's linearized operating point against the same deck's transient of the whole channel at 200 fF | at most 1 | 0.075671 | % | ss_cold | 0.014978 | 0.075671 | met on the schematic | extracted |
+| supply current with en low and iref off, averaged over the last 5 us of a 40 us hold entered from 400 fF | at most 10 | 0.0092416 | uA | ff_hot | 0.0068355 | 0.0092416 | met on the schematic | extracted |
+| supply current with en low and iref off at typical, averaged over the last 5 us of a 40 us hold | at most 1 | 0.0068511 | uA | tt | 0.0068511 | 0.0068511 | met on the schematic | extracted |
+| least margin of inp, inn, outp, outn, gp, gn, o1a, o1b and the filter's o1 to -0.3 V and vdd + 0.3 V, over a 400 fF run into a 40 us power-down | at least 0 | 237.69 | mV | ff_cold | 237.69 | 248.47 | met on the schematic | extracted |
 | larger of \|V(vout)\| and \|V(vcm)\| at the end of the 40 us hold | at most 10 | 4.0826 | mV | ss_hot | 1.7494 | 4.0826 | met on the schematic | extracted |
-| output within 1 % of final after en rises at 200 fF, worse of a long power-down and a 2 us low pulse | at most 100 | 56.96 | us | ss_cold | 35.46 | 56.96 | met on the schematic | extracted |
+| output within 1 % of final after en rises at 200 fF, worse of a long power-down and a 2 us low pulse | at most 100 | 53.31 | us | ss_cold | 33.19 | 53.31 | met on the schematic | extracted |
 
-Goal figures: gain_spread = 0.01001, gain_spread_fixed = 0.1226, spread_ratio = 75.28.
+Goal figures: gain_spread = 0.01488, gain_spread_fixed = 0.1161, spread_ratio = 51.37.
 
 <!-- end of results -->
 
@@ -169,6 +171,37 @@ supply rejection), each with its command and date.
 ## Simulation time
 
 <!-- bench times: generated by tools/bench_times.py, do not edit by hand -->
+
+CPU time of each bench in `signoff run signoff/dumlaw.toml`, 2026-12-20, summed over its corners and mismatch samples (each run on one thread), and of each planted fault's reruns.
+
+| Bench | Runs | CPU minutes | Share |
+|---|---|---|---|
+| startup_seeds | 30 | 44.5 | 31 % |
+| startup | 5 | 20.8 | 14 % |
+| mismatch | 30 | 19.2 | 13 % |
+| noise | 5 | 10.0 | 7 % |
+| fall | 5 | 7.9 | 5 % |
+| wake | 5 | 5.2 | 4 % |
+| linearity | 5 | 4.6 | 3 % |
+| step | 5 | 4.1 | 3 % |
+| carrier | 5 | 3.8 | 3 % |
+| model | 5 | 3.6 | 3 % |
+| det_loop | 5 | 2.7 | 2 % |
+| supply | 5 | 2.7 | 2 % |
+| fault cm_reference_on_vdd | 5 | 2.3 | 2 % |
+| powerdown | 5 | 2.0 | 1 % |
+| fault iref_left_to_replica | 5 | 1.9 | 1 % |
+| compare | 5 | 1.9 | 1 % |
+| fixed | 5 | 1.6 | 1 % |
+| channel | 5 | 1.6 | 1 % |
+| fault cf_sized_for_300mv | 5 | 1.5 | 1 % |
+| smallsig | 1 | 1.2 | 1 % |
+| ca_loop | 5 | 0.3 | 0 % |
+| bias | 5 | 0.1 | 0 % |
+| filter_sweep | 2 | 0.1 | 0 % |
+| filter_loop | 5 | 0.0 | 0 % |
+| all | 163 | 143.5 | 100 % |
+
 <!-- end of bench times -->
 
 ## Running it
@@ -205,8 +238,10 @@ The project needs these tools, which the machine provides:
 
 The circuits are SPICE; the model is compiled by `make model`, and the detector core's GDS is
 drawn by `make layout`, both into build/. `.ci/run` installs what it uses and calls `make test`,
-which took 1462 s of wall time on 8 cores for a fresh clone on 2026-12-20 (both configurations,
-the model, noise, power-down and wake benches and the three circuit faults included). Simulations run at reltol = 1e-5, because at 1e-4 ngspice's charge error on the
+which took 1181 s of wall time on 8 cores for a fresh clone on 2026-12-20 (both configurations,
+the model, noise, power-down and wake benches and the three circuit faults included). The spec
+check's bench runs add up to 143.5 CPU-minutes (Simulation time), which is the 8 cores over its
+1074 s. Simulations run at reltol = 1e-5, because at 1e-4 ngspice's charge error on the
 Rb-biased squarer gates moved the output by up to 3 % (Design notes, Detector and error amplifier).
 
 ## Open items
