@@ -265,6 +265,11 @@ above vss; caught by `powerdown_outputs`) and, in the core's configuration, `cha
 Departures from the plan, each kept in the Design notes: the filter corner is 106 kHz with Q
 near 0.6, the charge amplifier's output common mode is taken from ib rather than vdd (one input vgs
 above a 0.18 V tail drop, 0.76 to 0.92 V), the folding sources are 52 uA with their own gate
-reference, Cc is 12.6 pF and Rb is 100 kohm. The charge amplifier's CMFB integrates, and its
+reference, Cc is 12.6 pF and Rb is 100 kohm, so the gates' high-pass corner (1.4 us, 114 kHz) is
+tighter than the plan's 6 us and takes 0.7 to 1.2 % of the 200 fF output (Output noise 555 uV rms
+at ff 85 C). The error amplifier's fold grows with the signal through the fold boost, which the
+plan named as a fixed fold that covers the peak or a limit ahead of the squarers, and its copy's
+gates lower the coupling ratio by about 2.7 % (Twice full scale read in range). The charge
+amplifier's CMFB integrates, and its
 reference is low-passed behind a start-up bypass with a timer (Output noise). Its two 23 pF
 capacitors are NMOS gates, in inversion at every corner, rather than MIM.
