@@ -123,12 +123,11 @@ if (cm_state_vo_mv > 0) & (mag(cm_state_err_pct) < 1)
   alter vcminj ac=0
   alter icminj ac=1
   ac dec 20 1k 100meg
-  let iy = i(vcminj)
-  let ti = -iy/(1-iy)
-  let tcm = ({$tv_plot}.tv*ti-1)/({$tv_plot}.tv+ti+2)
-  let tcm_re = real(tcm)
-  let tcm_im = imag(tcm)
-  wrdata cmloop.txt tcm_re tcm_im
+  let tv_re = real({$tv_plot}.tv)
+  let tv_im = imag({$tv_plot}.tv)
+  let iy_re = real(i(vcminj))
+  let iy_im = imag(i(vcminj))
+  wrdata cmloop.txt tv_re tv_im iy_re iy_im
   alter icminj ac=0
 else
   echo Error: the operating point of the common-mode loop is not the 400 fF state and no loop gain is written

@@ -1,6 +1,11 @@
 """Phase margin and crossover from a loop gain.
 
 ac: a table of frequency (Hz) and the real and imaginary parts of the loop gain T.
+double: a table of frequency (Hz), Tv and iy, each as real and imaginary parts, from Tian's two
+AC runs across one series source placed with its + side on the load side of the break. Tv is
+-V(driving side) / V(load side) with the source at 1 V. iy is the current through the source,
+from the load side to the driving side, with 1 A injected into the load side. Then Ti = iy / (1 - iy)
+and T = (Tv Ti - 1) / (Tv + Ti + 2).
 tones: a transient table of time (s), v_x and v_y, the two sides of a series injection source
 carrying small tones; T = -V_y / V_x at each tone, taken over whole tone periods after --from.
 The margin is the angle between T and -1 where |T| first falls through 1.
@@ -35,6 +40,12 @@ def crossover(frequencies, gains):
     raise MeasureError("the loop gain does not fall through 1 in the range given")
 
 
+def double_injection(tv, iy):
+    """Loop gain from the voltage ratio and the through current of Tian's two runs."""
+    ti = iy / (1 - iy)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
 def _wrapped(angle):
     return (angle + math.pi) % (2 * math.pi) - math.pi
 
@@ -62,7 +73,7 @@ def tone_gains(times, side_x, side_y, start, tones):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table")
-    parser.add_argument("--mode", choices=("ac", "tones"), required=True)
+    parser.add_argument("--mode", choices=("ac", "double", "tones"), required=True)
     parser.add_argument("--name", required=True, help="prefix of the figures, e.g. pm for pm_deg")
     parser.add_argument("--tones", help="comma-separated tone frequencies in Hz, rising")
     parser.add_argument("--from", dest="start", type=float, default=0.0, help="start of the window, us")
@@ -72,6 +83,10 @@ def main():
         rows = read_table(arguments.table, 3)
         frequencies = [row[0] for row in rows]
         gains = [complex(row[1], row[2]) for row in rows]
+    elif arguments.mode == "double":
+        rows = read_table(arguments.table, 5)
+        frequencies = [row[0] for row in rows]
+        gains = [double_injection(complex(row[1], row[2]), complex(row[3], row[4])) for row in rows]
     else:
         if not arguments.tones:
             raise MeasureError("--tones is needed with --mode tones")

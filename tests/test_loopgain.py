@@ -1,12 +1,15 @@
 import cmath
 import math
+import os
+import shutil
+import subprocess
 
 import numpy
 import pytest
 
-from conftest import figures
+from conftest import ROOT, figures
 from measure.data import MeasureError
-from measure.loopgain import crossover, margin_degrees, tone_gains
+from measure.loopgain import crossover, double_injection, margin_degrees, tone_gains
 
 
 def integrator_with_pole(frequency, unity=100e3, pole=300e3):
@@ -34,6 +37,58 @@ def test_ac_crossover_known_answer():
 def test_no_crossover_fails():
     with pytest.raises(MeasureError, match="does not fall"):
         crossover([1e3, 1e4], [integrator_with_pole(1e3, unity=1e9), integrator_with_pole(1e4, unity=1e9)])
+
+
+def two_pole_loop(frequency):
+    """The loop of tests/cases/double_injection.sp, from its element values."""
+    s = 2j * math.pi * frequency
+    gain, first_pole, source, load, load_cap = 1000, 10e3 * 1.59155e-9, 100e3, 100e3, 1e-12
+    return gain * load / (load + source) / ((1 + s * first_pole) * (1 + s * load_cap * load * source / (load + source)))
+
+
+def exact_crossover(loop):
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, margin_degrees(loop(low))
+
+
+def test_double_injection_of_a_loaded_break():
+    # controlled source -a v(load) behind zs, driving zl: tv = a + zs/zl, iy = (1 + a) zl / (zs + (1 + a) zl)
+    for frequency in (1e3, 1e5, 1e6, 1e7):
+        s = 2j * math.pi * frequency
+        amplifier = 300 / (1 + s / (2 * math.pi * 50e3))
+        source, load = 20e3 + 0 * s, 50e3 / (1 + s * 50e3 * 2e-12)
+        tv = amplifier + source / load
+        iy = (1 + amplifier) * load / (source + (1 + amplifier) * load)
+        assert double_injection(tv, iy) == pytest.approx(amplifier * load / (load + source), rel=1e-9)
+
+
+def test_double_injection_deck_known_margin(tmp_path, script):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed for the known-answer deck"
+    deck = os.path.join(ROOT, "tests", "cases", "double_injection.sp")
+    result = subprocess.run([ngspice, "-b", deck], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    code, out, error = script("measure.loopgain", tmp_path / "double_injection.txt", "--mode", "double", "--name", "pm")
+    assert code == 0, error
+    values = figures(out)
+    frequency, margin = exact_crossover(two_pole_loop)
+    assert margin == pytest.approx(43.19, abs=0.01)
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.1)
+    assert values["pm_ugf_khz"] == pytest.approx(frequency / 1000, rel=2e-3)
+
+
+def test_double_table_needs_five_columns(tmp_path, script):
+    path = tmp_path / "loop.txt"
+    path.write_text("1e3 1 0 0.5\n")
+    code, _, error = script("measure.loopgain", path, "--mode", "double", "--name", "pm")
+    assert code != 0
+    assert "columns" in error
 
 
 def test_tones_recover_a_known_loop():
