@@ -89,8 +89,13 @@ xmc2 dc2 vref tc vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 p
 xmtc tc ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 as=9.28 ad=9.28 ps=64.58 pd=64.58   ; 20 uA restores the loop gain that the larger loads take
 xmcp2 dc2 dc2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58   ; short, because the pole at dc2 is inside the common-mode loop
 xmcp1 vcmfb dc2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xrzc vcmfb zc vss sky130_fd_pr__res_high_po w=0.69 l=52.7   ; 25 kohm and 20 pF, scaled with the load gate capacitance
-xczc zc vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrzc vcmfb zc vss sky130_fd_pr__res_high_po w=0.69 l=15.81   ; 7.5 kohm keeps the pole of the load gates above the common-mode crossover
+xczc zc vss sky130_fd_pr__cap_mim_m3_1 w=173 l=173   ; 60 pF, zero near 350 kHz, which the 800 fF hold needs at ff -40 C
+
+* cm held at the common-mode crossover
+* the feedback squarers then see 0.35 rather than 0.54 of the outputs' common mode at 1 MHz, which is the
+* positive common-mode loop through the squarers that the cmfb must override
+xccm cm vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7   ; 10 pF
 
 * common-mode rescue, on only when the load is nearly starved
 * the cascode drain-to-well diodes hold o1a and o1b near na once the squarers take the whole source
