@@ -349,8 +349,8 @@ Noise estimate off its own transient after the fold boost (every corner)
 
 Error-amplifier CMFB margin set by the solver's zero-carrier state (tt)
    The row ``pm_detector_cmfb`` took the common-mode loop at the operating point without carrier,
-   and that point is not unique, so the figure depended on where the DC solver stopped (86.21 or
-   85.10 deg at tt in the power-down entry below). The polarity clamp is a state at every corner:
+   and that point is not unique, so the figure depended on where the DC solver stopped (two states
+   at tt in the power-down entry below). The polarity clamp is a state at every corner:
    Vo = V(outp) - V(outn) = -17.4 to -18.0 mV, y = 0.23 to 0.47 V, held to the end of runs of 2 to
    6 ms without carrier. Near Vo = 0 the detector has almost no differential gain, because the
    feedback squarers' difference goes with Vo squared, so only the small offset term moves the
@@ -371,41 +371,123 @@ Error-amplifier CMFB margin set by the solver's zero-carrier state (tt)
    ``cm_state_tran_vo_mv``, ``cm_state_gate_mv``, ``cm_state_vo_mv``, ``cm_state_err_pct``). If
    Vo is not above 0 and within 1 % of the run's mean, it writes no loop gain and prints an error
    line, which voids the run. Vo agreed within 0.26 % at the five corners and at the six crossed
-   ones (``signoff sim corners/crossed.toml det_loop``, 80.6 to 86.7 deg there). Starting the
-   transient from the other zero-carrier point (+2 mV at tt, the clamp at ss 85 C) left pm_cm_deg
-   as it was within 0.002 deg. Because current sources add nothing to the matrix, pm_deg,
-   sq_margin_mv, vbpc_mv and cc_cgg stay the same to the last printed digit. Two 0 V sources in
-   series with Rb also gave the same common-mode margins within 0.002 deg, but they moved pm_deg
-   by 0.18 deg at ff -40 C through the transient's time steps alone.
+   ones (``signoff sim corners/crossed.toml det_loop``). Starting the transient from the other
+   zero-carrier point (+2 mV at tt, the clamp at ss 85 C) left pm_cm_deg as it was within
+   0.002 deg. Because current sources add nothing to the matrix, pm_deg, sq_margin_mv, vbpc_mv
+   and cc_cgg stay the same to the last printed digit. Two 0 V sources in series with Rb also gave
+   the same common-mode margins within 0.002 deg, but they moved pm_deg by 0.18 deg at ff -40 C
+   through the transient's time steps alone.
 
-   Before and after, from ``signoff sim signoff/dumlaw.toml det_loop --corner CORNER`` (detector
-   core extracted, other blocks schematic) on the bench before and after the fix. The other
-   columns come from plain ngspice runs of the deck that those runs wrote. 400 fF tones: Tian
-   injection of nine common-mode tones (3.05 to 14.45 MHz, placed off the carrier's sidebands) in
-   two transients with the carrier at 400 fF and the differential tones off, taken over 100 to
-   120 us with a 2 ns step, which measures the loop in the 400 fF state itself. Clamp and near
-   zero: the Tian pair at the clamp and at the solver's point near zero, the clamp at the hot
-   corners reached by a nodeset from a 300 us run without carrier started at -18 mV.
+   The states compared, on the netlist before the CMFB repair of the next entry, with the
+   injections combined with the right sign. The 400 fF column is the bench's own figure
+   (``signoff sim signoff/dumlaw.toml det_loop --corner CORNER``, 2026-12-21, detector core
+   extracted, other blocks schematic). The other two are plain ngspice runs of the deck that those
+   runs wrote, without the transient: the Tian pair at the solver's zero-carrier point, and at the
+   clamp reached by drawing 50 nA from nb (E of about -0.8 sigma), with Vo at each point.
 
-   ========  =======  ===============  =========  ======  =====  =========  ==========
-   Corner    pm_deg   pm_cm_deg        pm_cm_deg  400 fF  Clamp  Near zero  Vo at the
-             before,  before (point)   after      tones          (solver's  point (mV)
-             after                     (400 fF)                  point)
-   ========  =======  ===============  =========  ======  =====  =========  ==========
-   tt        100.54   85.19 (clamp)    86.56      86.64   85.19  not found  816.6
-   ss -40 C  105.58   71.57 (clamp)    74.08      75.82   71.57  not found  825.0
-   ss 85 C   98.84    83.58 (+1.5 mV)  83.99      84.22   82.99  83.58      823.7
-   ff -40 C  102.54   84.85 (clamp)    85.55      85.62   84.85  not found  806.7
-   ff 85 C   97.95    84.64 (+1.8 mV)  84.39      84.03   84.75  84.64      805.4
-   ========  =======  ===============  =========  ======  =====  =========  ==========
+   ========  ======  ==================  ==================
+   Corner    400 fF  Zero carrier, Vo    Clamp, Vo
+   ========  ======  ==================  ==================
+   tt        49.51   48.92, -17.5 mV     49.27, -19.5 mV
+   ss -40 C  44.46   43.19, -18.0 mV     43.47, -19.3 mV
+   ss 85 C   51.16   51.50, +1.4 mV      51.28, -20.9 mV
+   ff -40 C  46.13   45.55, -17.6 mV     46.05, -18.9 mV
+   ff 85 C   48.15   48.09, +1.8 mV      48.51, -20.8 mV
+   ========  ======  ==================  ==================
 
-   pm_deg is the same before and after at each corner. The tone margin is interpolated between
-   tones about 1 MHz apart. Read at the same tones, the AC table gives 86.38, 73.92, 83.86,
-   85.31 and 83.92 deg, so the bench's point is within 0.4 deg of the 400 fF state itself at four
-   corners, and 1.9 deg low (on the safe side) at ss -40 C. No state gives the least margin at
-   every corner. The clamp is lowest at four corners, and 400 fF at ff 85 C, by 0.25 deg. The
-   clamp, where the channel rests at zero carrier and at start-up, keeps 71.6 deg at ss -40 C,
-   the least of all states and corners and 21.6 deg above the row's bar. It is not a row.
+   The states lie within 1.3 deg of each other at every corner, and no state is the lowest at
+   every corner.
+
+Error-amplifier CMFB margin below 50 deg, hidden by the loop bench's sign (ss -40 C)
+   The loop bench combines Tian's two runs across one series source between the sense node cms
+   and the CMFB input cmi, with its + side on cmi and the test current injected into cmi. For that
+   placement the current ratio is iy / (1 - iy), as the charge amplifier's loop bench has it, but
+   the deck took -iy / (1 - iy). A two-pole loop with a resistive source and an RC load whose
+   exact margin is 43.19 deg (``tests/cases/double_injection.sp``) reads 43.19 deg with the plus
+   sign and 165.5 deg with the minus sign. The combination now lives in the loop-gain script, and
+   that loop is its test. With the sign corrected the bench gave 49.51 deg at tt, 44.46 at
+   ss -40 C, 51.16 at ss 85 C, 46.13 at ff -40 C and 48.15 at ff 85 C, and 43.31 deg at ss with
+   1.98 V and -40 C, against 73.5 to 85.6 deg before (``signoff sim`` of det_loop at each corner,
+   2026-12-21, detector core extracted). The earlier notes' figures of this loop, taken with the
+   wrong sign, were removed from their tables and not rerun on their netlists.
+
+   Cause, found with plain ngspice runs of the bench's deck at its 400 fF state without the
+   transient, in two parts. The CMFB itself: its 25 kohm zero resistor and the gates of the two
+   64/8 um loads made a pole near 1 MHz, inside a crossover of 5 to 10 MHz, and poles of the second
+   stage lie not far above. With the squarers' common-mode path cut (the core driven from a copy
+   of the outputs' difference about a fixed common mode), the CMFB alone kept 50.9 deg at tt and
+   41.7 deg at ss -40 C, so removing the positive loop could not have reached 50 deg by itself.
+   The positive loop through the feedback squarers: above about 100 kHz cm is held only by Rb, so
+   fp and fn carried 0.54 of the outputs' common mode at 1 MHz (tt), and the loop that Mf1 and Mf2
+   close returned about 1.0 at 1 MHz and 0.3 at 7 MHz. It adds lag where the crossover is low,
+   most at ff 85 C.
+
+   Attempts, least margin over the five corners and ss, 1.98 V, -40 C in the same plain runs
+   (400 fF state):
+
+   ====================================================  ============================
+   Change                                                Least margin (corner)
+   ====================================================  ============================
+   none                                                  43.4 (ss 1.98 V -40 C)
+   5 to 40 pF from cm to vss                             41.4 to 41.6 (ss 1.98 V -40 C)
+   CMFB tail 12.5 uA, then 7.5 uA, instead of 20 uA      45.6, then 36.4 (ff 85 C)
+   zero resistor 12.5 kohm (20 pF)                       54.6 (ss 1.98 V -40 C)
+   zero resistor 8.75 kohm (20 pF)                       54.6 (ff 85 C)
+   zero resistor 8.75 kohm (20 pF), 20 pF on cm          61.8 (ss 1.98 V -40 C)
+   zero resistor 7.5 kohm, 30 pF, 10 pF on cm            67.2 (ss 1.98 V -40 C)
+   ====================================================  ============================
+
+   A capacitor on cm alone made the loop worse, because less positive feedback raised the
+   crossover into the CMFB's own poles, and a slower CMFB gave the positive loop more lag. The
+   last line met every corner in AC, but the 800 fF hold at ff -40 C then wandered by 22.6 %
+   (least 542.7 mV, ``signoff sim signoff/dumlaw.toml fall --corner ff_cold``). In overload the
+   starved loads lower the common-mode loop gain, so its crossover falls to where a zero near
+   700 kHz leaves little phase. Plain runs of the 800 fF hold at ff -40 C (least period average,
+   largest deviation over 40 to 60 us) against the zero's capacitor, with 7.5 kohm and 10 pF on
+   cm: 30 pF 626 mV and 10.8 %, 40 pF 715 mV and 3.8 %, 48 pF 745 mV and 0.1 %, 60 pF 750 mV and
+   0.006 %. With 10 kohm, 30 pF wandered by 3.1 % and 45 pF held within 0.001 %.
+
+   Fix: the zero resistor is 7.5 kohm and its capacitor 60 pF MIM (zero near 350 kHz), and 10 pF
+   MIM from cm to vss holds cm at the crossover, so that fp and fn see 0.35 rather than 0.54 of
+   the outputs' common mode at 1 MHz. The capacitor on cm raises the least margin from 60.3 deg
+   (ff 1.62 V 85 C) to 67.2 deg. Area: 25000 um2 more MIM. Plain runs of the reviewer's deep
+   overload cases hold steady: 833.0 mV at 1400 fF, ff -40 C, and 694.9 and 695.2 mV at 800 and
+   1000 fF, ff -40 C with 1.62 V.
+
+   The margin after the fix. The 400 fF column is the bench's own figure (``signoff sim
+   signoff/dumlaw.toml det_loop`` at the five corners and ``signoff sim corners/crossed.toml
+   det_loop`` at the six crossed ones, 2026-12-21, detector core extracted); the crossover is the
+   bench's. The other columns are plain ngspice runs as in the entry above. Gain margin, where the
+   phase of T crosses 180 deg above the crossover near 20 to 27 MHz, is at least 7.8 dB.
+
+   ==================  ======  =========  ===============  ===============
+   Corner              400 fF  Crossover  Zero carrier,    Clamp, Vo
+                               (MHz)      Vo
+   ==================  ======  =========  ===============  ===============
+   tt                  82.22   5.13       81.47, -17.5 mV  82.20, -19.5 mV
+   ss -40 C            69.96   7.47       67.64, -18.0 mV  68.15, -19.3 mV
+   ss 85 C             84.61   4.65       84.22, +1.4 mV   84.19, -20.9 mV
+   ff -40 C            78.02   5.23       77.47, -17.6 mV  78.43, -18.9 mV
+   ff 85 C             76.05   2.55       76.79, +1.8 mV   77.50, -20.8 mV
+   ss 1.98 V -40 C     67.16   9.03       64.85, -16.2 mV  65.25, -17.5 mV
+   sf                  81.85   5.27       80.99, -18.7 mV  81.73, -20.7 mV
+   fs                  82.59   4.99       82.40, +0.1 mV   82.70, -18.3 mV
+   ss res, cap low     77.82   4.00       79.07, -18.0 mV  80.06, -19.3 mV
+   ff res, cap high    80.07   5.79       79.80, +2.2 mV   79.76, -20.9 mV
+   ff 1.62 V 85 C      72.92   2.32       74.59, +1.5 mV   75.39, -22.5 mV
+   ==================  ======  =========  ===============  ===============
+
+   A step of 1 uA of common-mode current into both outputs with no carrier, plain runs of the same
+   deck: before the fix the output common mode rang near 9 MHz and swung back by 14.7 % of its kick
+   at tt, 31.2 % at ss -40 C and 36.2 % at ss 1.98 V -40 C, and after it swings back once by 5.4,
+   9.5 and 14.8 %, and by 5.4 to 10.1 % at ss 85 C and the ff corners, without ringing.
+
+   The lower proportional gain of the CMFB costs rejection in the channel's band. The 2 MHz
+   common mode at the outputs at 400 fF rose from 12.2 to 22.6 mV peak at ff -40 C, so the
+   ``ripple`` row rose from 0.54 to 1.23 mV pp (2 mV limit). The output noise at ff 85 C rose
+   from 477 to 506 uV (600 uV limit), mostly the bias's vgsq noise, which outp follows less
+   closely and which no longer cancels between vout and vcm (from 110 to 166 uV). Figures from
+   ``signoff sim signoff/dumlaw.toml linearity`` and ``noise`` at each corner, 2026-12-21.
 
 Other blocks
 ------------
@@ -605,7 +687,6 @@ Output noise 555 uV rms at ff 85 C, 8 % below its row
    ``pm_chargeamp``, deg       79.75 (ss -40 C)  80.00 (ss -40 C)
    ``pm_chargeamp_cmfb``, deg  62.85 (ss -40 C)  64.18 (ss -40 C)
    ``pm_detector``, deg        97.95 (ff 85 C)   97.33 (ff 85 C)
-   ``pm_detector_cmfb``, deg   71.57 (ss -40 C)  71.36 (ss -40 C)
    ``carrier_frequency``, %    0.124 (ff -40 C)  0.279 (ff -40 C)
    ``falling_step``, us        29.74 (ss 85 C)   30.20 (ss 85 C)
    ``overload_recovery``, us   34.02 (ss 85 C)   36.36 (ss 85 C)
@@ -666,8 +747,9 @@ its own.
    * - filter_sweep
      - gain error at most 0.0055 %, least vds - vdsat 106 mV
    * - det_loop
-     - detector loop margin 98.5 to 106.0 deg, error-amplifier CMFB margin 69.7 to 87.9 deg,
-       Cc/Cgg 7.5 to 9.7
+     - detector loop margin 101.4 to 109.3 deg, error-amplifier CMFB margin 67.2 to 82.6 deg
+       (both from ``signoff sim corners/crossed.toml det_loop``, 2026-12-21, after the CMFB
+       repair), Cc/Cgg 7.5 to 9.7
    * - channel
      - 200 fF output 198.0 (ss, res and cap low) to 207.4 mV (ff, res and cap high), -2.6 to
        +2.0 % of tt; power 1016 to 1281 uW
@@ -890,13 +972,13 @@ same benches before and after (``signoff sim``, schematic, core extracted).
      - 79.67, 86.66
      - 79.67, 86.63
    * - det_loop, tt
-     - pm_deg, pm_cm_deg
-     - 100.28, 86.21
-     - 100.33, 85.10
+     - pm_deg
+     - 100.28
+     - 100.33
    * - det_loop, ss -40 C
-     - pm_deg, pm_cm_deg
-     - 105.65, 71.61
-     - 105.74, 71.53
+     - pm_deg
+     - 105.65
+     - 105.74
    * - filter_loop, tt
      - pm_deg
      - 79.38
@@ -906,14 +988,14 @@ same benches before and after (``signoff sim``, schematic, core extracted).
      - 351.31
      - 351.31
 
-The error-amplifier CMFB margin at tt moved because its loop is measured at the operating point
-without carrier, which has two states at tt. The output may sit at the polarity clamp (y = 0.34 V,
-outp 8.7 mV below cm) or just above zero (y = 0.08 V), and a 150 us run without carrier stays in
-whichever state it starts from. The solver chose the second state before and chooses the first
-now. Dropping either the pgate switch or the sink-stack switches from the netlist brings the old
-state back, although neither carries current with en high. At the other four corners the margin
-moves by 0.1 degrees at most (84.84 to 84.79 at ff -40 C, 83.59 to 83.53 at ss 85 C, 84.88 to
-84.83 at ff 85 C).
+The error-amplifier CMFB margin at tt moved, because its loop was then measured at the operating
+point without carrier, which has two states at tt. The output may sit at the polarity clamp
+(y = 0.34 V, outp 8.7 mV below cm) or just above zero (y = 0.08 V), and a 150 us run without
+carrier stays in whichever state it starts from. The solver chose the second state before and
+chooses the first now. Dropping either the pgate switch or the sink-stack switches from the
+netlist brings the old state back, although neither carries current with en high. That margin
+was combined with the wrong sign then, and its figures were removed (Error-amplifier CMFB margin
+below 50 deg, hidden by the loop bench's sign).
 
 Failures met while building it, each with its cause and fix:
 
