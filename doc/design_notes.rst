@@ -413,8 +413,8 @@ Error-amplifier CMFB margin below 50 deg, hidden by the loop bench's sign (ss -4
 
    Cause, found with plain ngspice runs of the bench's deck at its 400 fF state without the
    transient, in two parts. The CMFB itself: its 25 kohm zero resistor and the gates of the two
-   64/8 um loads made a pole near 1 MHz, inside a crossover of 5 to 10 MHz, and poles of the second
-   stage lie not far above. With the squarers' common-mode path cut (the core driven from a copy
+   64/8 um loads made a pole near 1 MHz, inside a crossover of 5 to 10 MHz, and further poles lie
+   not far above it. With the squarers' common-mode path cut (the core driven from a copy
    of the outputs' difference about a fixed common mode), the CMFB alone kept 50.9 deg at tt and
    41.7 deg at ss -40 C, so removing the positive loop could not have reached 50 deg by itself.
    The positive loop through the feedback squarers: above about 100 kHz cm is held only by Rb, so
@@ -449,16 +449,18 @@ Error-amplifier CMFB margin below 50 deg, hidden by the loop bench's sign (ss -4
 
    Fix: the zero resistor is 7.5 kohm and its capacitor 60 pF MIM (zero near 350 kHz), and 10 pF
    MIM from cm to vss holds cm at the crossover, so that fp and fn see 0.35 rather than 0.54 of
-   the outputs' common mode at 1 MHz. The capacitor on cm raises the least margin from 60.3 deg
-   (ff 1.62 V 85 C) to 67.2 deg. Area: 25000 um2 more MIM. Plain runs of the reviewer's deep
+   the outputs' common mode at 1 MHz. In the plain runs at the eleven corners below, the
+   capacitor on cm raises the least margin from 60.3 deg (ff 1.62 V 85 C) to 67.2 deg. Area:
+   25000 um2 more MIM. Plain runs of the reviewer's deep
    overload cases hold steady: 833.0 mV at 1400 fF, ff -40 C, and 694.9 and 695.2 mV at 800 and
    1000 fF, ff -40 C with 1.62 V.
 
    The margin after the fix. The 400 fF column is the bench's own figure (``signoff sim
    signoff/dumlaw.toml det_loop`` at the five corners and ``signoff sim corners/crossed.toml
    det_loop`` at the six crossed ones, 2026-12-21, detector core extracted); the crossover is the
-   bench's. The other columns are plain ngspice runs as in the entry above. Gain margin, where the
-   phase of T crosses 180 deg above the crossover near 20 to 27 MHz, is at least 7.8 dB.
+   bench's. The other columns are plain ngspice runs as in the entry above. In those runs the gain
+   margin, where the phase of T crosses 180 deg above the crossover near 20 to 27 MHz, is at
+   least 7.7 dB (7.2 dB at 400 fF before the fix).
 
    ==================  ======  =========  ===============  ===============
    Corner              400 fF  Crossover  Zero carrier,    Clamp, Vo
@@ -478,16 +480,18 @@ Error-amplifier CMFB margin below 50 deg, hidden by the loop bench's sign (ss -4
    ==================  ======  =========  ===============  ===============
 
    A step of 1 uA of common-mode current into both outputs with no carrier, plain runs of the same
-   deck: before the fix the output common mode rang near 9 MHz and swung back by 14.7 % of its kick
+   deck: before the fix the output common mode rang for about 0.1 us and swung back by 14.7 % of its kick
    at tt, 31.2 % at ss -40 C and 36.2 % at ss 1.98 V -40 C, and after it swings back once by 5.4,
    9.5 and 14.8 %, and by 5.4 to 10.1 % at ss 85 C and the ff corners, without ringing.
 
-   The lower proportional gain of the CMFB costs rejection in the channel's band. The 2 MHz
-   common mode at the outputs at 400 fF rose from 12.2 to 22.6 mV peak at ff -40 C, so the
-   ``ripple`` row rose from 0.54 to 1.23 mV pp (2 mV limit). The output noise at ff 85 C rose
-   from 477 to 506 uV (600 uV limit), mostly the bias's vgsq noise, which outp follows less
-   closely and which no longer cancels between vout and vcm (from 110 to 166 uV). Figures from
-   ``signoff sim signoff/dumlaw.toml linearity`` and ``noise`` at each corner, 2026-12-21.
+   The CMFB's lower gain costs rejection in the channel's band. The ``ripple`` row at ff -40 C
+   rose from 0.54 (whole run of 2026-12-20) to 1.23 mV pp (``signoff sim signoff/dumlaw.toml
+   linearity --corner ff_cold``, 2026-12-21), against its 2 mV, because the 2 MHz common mode at
+   the outputs at 400 fF rose from 12.2 to 22.6 mV peak (plain runs of that deck). The output
+   noise at ff 85 C rose from 477 to 506 uV, against its 600 uV (the whole run and ``signoff sim
+   signoff/dumlaw.toml noise --corner ff_hot``). In plain runs of the noise deck the rise is mostly
+   the bias block's share, 110 to 166 uV: its vgsq noise, which outp follows less closely through
+   the CMFB, no longer cancels between vout and vcm.
 
 Other blocks
 ------------

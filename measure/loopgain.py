@@ -1,6 +1,5 @@
 """Phase margin and crossover from a loop gain.
 
-ac: a table of frequency (Hz) and the real and imaginary parts of the loop gain T.
 double: a table of frequency (Hz), Tv and iy, each as real and imaginary parts, from Tian's two
 AC runs across one series source placed with its + side on the load side of the break. Tv is
 -V(driving side) / V(load side) with the source at 1 V. iy is the current through the source,
@@ -73,17 +72,13 @@ def tone_gains(times, side_x, side_y, start, tones):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table")
-    parser.add_argument("--mode", choices=("ac", "double", "tones"), required=True)
+    parser.add_argument("--mode", choices=("double", "tones"), required=True)
     parser.add_argument("--name", required=True, help="prefix of the figures, e.g. pm for pm_deg")
     parser.add_argument("--tones", help="comma-separated tone frequencies in Hz, rising")
     parser.add_argument("--from", dest="start", type=float, default=0.0, help="start of the window, us")
     arguments = parser.parse_args()
 
-    if arguments.mode == "ac":
-        rows = read_table(arguments.table, 3)
-        frequencies = [row[0] for row in rows]
-        gains = [complex(row[1], row[2]) for row in rows]
-    elif arguments.mode == "double":
+    if arguments.mode == "double":
         rows = read_table(arguments.table, 5)
         frequencies = [row[0] for row in rows]
         gains = [double_injection(complex(row[1], row[2]), complex(row[3], row[4])) for row in rows]

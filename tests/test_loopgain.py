@@ -62,7 +62,7 @@ def test_double_injection_of_a_loaded_break():
     for frequency in (1e3, 1e5, 1e6, 1e7):
         s = 2j * math.pi * frequency
         amplifier = 300 / (1 + s / (2 * math.pi * 50e3))
-        source, load = 20e3 + 0 * s, 50e3 / (1 + s * 50e3 * 2e-12)
+        source, load = 20e3, 50e3 / (1 + s * 50e3 * 2e-12)
         tv = amplifier + source / load
         iy = (1 + amplifier) * load / (source + (1 + amplifier) * load)
         assert double_injection(tv, iy) == pytest.approx(amplifier * load / (load + source), rel=1e-9)
@@ -81,14 +81,6 @@ def test_double_injection_deck_known_margin(tmp_path, script):
     assert margin == pytest.approx(43.19, abs=0.01)
     assert values["pm_deg"] == pytest.approx(margin, abs=0.1)
     assert values["pm_ugf_khz"] == pytest.approx(frequency / 1000, rel=2e-3)
-
-
-def test_double_table_needs_five_columns(tmp_path, script):
-    path = tmp_path / "loop.txt"
-    path.write_text("1e3 1 0 0.5\n")
-    code, _, error = script("measure.loopgain", path, "--mode", "double", "--name", "pm")
-    assert code != 0
-    assert "columns" in error
 
 
 def test_tones_recover_a_known_loop():
@@ -112,14 +104,17 @@ def test_tones_need_two_periods():
         tone_gains(times, numpy.sin(times), numpy.sin(times), 10e-6, [50e3])
 
 
-def test_ac_table_through_the_script(tmp_path, script):
+def test_double_table_through_the_script(tmp_path, script):
+    # equal source and load resistance: a = 2 t, tv = a + 1, iy = (1 + a) / (2 + a)
     path = tmp_path / "loop.txt"
     lines = []
     for frequency in numpy.logspace(3, 7, 201):
-        gain = integrator_with_pole(frequency)
-        lines.append(f"{frequency:.9e} {gain.real:.9e} {gain.imag:.9e}\n")
+        amplifier = 2 * integrator_with_pole(frequency)
+        tv = amplifier + 1
+        iy = (1 + amplifier) / (2 + amplifier)
+        lines.append(f"{frequency:.9e} {tv.real:.9e} {tv.imag:.9e} {iy.real:.9e} {iy.imag:.9e}\n")
     path.write_text("".join(lines))
-    code, out, _ = script("measure.loopgain", path, "--mode", "ac", "--name", "pm")
+    code, out, _ = script("measure.loopgain", path, "--mode", "double", "--name", "pm")
     assert code == 0
     values = figures(out)
     exact = 300e3 * math.sqrt((-1 + math.sqrt(1 + 4 * (100e3 / 300e3) ** 2)) / 2)
@@ -128,14 +123,14 @@ def test_ac_table_through_the_script(tmp_path, script):
 
 
 def test_missing_file_exits_nonzero(tmp_path, script):
-    code, _, error = script("measure.loopgain", tmp_path / "none.txt", "--mode", "ac", "--name", "pm")
+    code, _, error = script("measure.loopgain", tmp_path / "none.txt", "--mode", "double", "--name", "pm")
     assert code != 0
     assert "cannot read" in error
 
 
 def test_wrong_columns_exit_nonzero(tmp_path, script):
     path = tmp_path / "loop.txt"
-    path.write_text("1e3 1\n")
-    code, _, error = script("measure.loopgain", path, "--mode", "ac", "--name", "pm")
+    path.write_text("1e3 1 0 0.5\n")
+    code, _, error = script("measure.loopgain", path, "--mode", "double", "--name", "pm")
     assert code != 0
     assert "columns" in error

@@ -36,7 +36,7 @@ One leaf block a file in `cells/`; `detector` and `dumlaw` are parents that the 
 | `bias` | vdd vss iref vgsq ib_ca ib_det ib_flt en | replica squarer on the 10 uA reference, vgsq filter, three 10 uA PMOS outputs |
 | `chargeamp` | vdd vss inp inn outp outn ib en | folded cascode, Cf = 1.8 pF, Rf = 1.4 Mohm, CMFB to one input vgs above a 0.18 V tail drop, from ib |
 | `detcore` | vss gp gn outp outn cm na nb | four 16/16 um squarers, divider of 26 units of 10 kohm |
-| `erramp` | vdd vss na nb gp gn cm outp outn cms cmi vref ib en | folded first stage (52 uA sources of 1000/5 um over 0.24 V strips, about 20 uA folds), fold boost for overload, Miller second stage, integrating CMFB, polarity clamp, common-mode rescue |
+| `erramp` | vdd vss na nb gp gn cm outp outn cms cmi vref ib en | folded first stage (52 uA sources of 1000/5 um over 0.24 V strips, about 20 uA folds), fold boost for overload, Miller second stage, integrating CMFB with a 7.5 kohm, 60 pF zero, 10 pF on cm, polarity clamp, common-mode rescue |
 | `filter` | vdd vss in out ib en | unity-gain Sallen-Key, 106 kHz, Q about 0.6, on a folded two-stage amplifier |
 | `convdet` | vdd vss inp inn vg out | conventional open-loop detector, for the comparison bench only |
 | `detector` (parent) | vdd vss vp vn outp outn cm vref ib en | detcore, erramp, Cc = 12.6 pF, Rb = 100 kohm |
@@ -253,8 +253,8 @@ records in `doc/records/`). E carries 93 % of the 200 fF mismatch power (Design 
 recovery at 20 fF (tt) and 50 fF (ss 85 C) as cases of their own, the clamp leakage at
 Vo = +20 mV, and supply ramps longer than 100 us with en following vdd, which need en held low
 until the supply is final (Design review, V1). The clamp state that the channel rests in at zero
-carrier keeps 71.6 deg of common-mode margin at ss -40 C but has no row of its own (Design notes,
-Error-amplifier CMFB margin set by the solver's zero-carrier state).
+carrier keeps 67.6 deg of common-mode margin at ss -40 C but has no row of its own (Design notes,
+Error-amplifier CMFB margin below 50 deg, hidden by the loop bench's sign).
 
 Planted faults, each applied to a copy by the sign-off's faults check: `cm_reference_on_vdd`
 (caught by `supply_step_peak`), `cf_sized_for_300mv` (Cf of 1.2 pF, which moves the model's cf and
