@@ -491,7 +491,10 @@ Error-amplifier CMFB margin below 50 deg, hidden by the loop bench's sign (ss -4
    noise at ff 85 C rose from 477 to 506 uV, against its 600 uV (the whole run and ``signoff sim
    signoff/dumlaw.toml noise --corner ff_hot``). In plain runs of the noise deck the rise is mostly
    the bias block's share, 110 to 166 uV: its vgsq noise, which outp follows less closely through
-   the CMFB, no longer cancels between vout and vcm.
+   the CMFB, no longer cancels between vout and vcm. Supply rejection at 100 kHz fell by 3 to 8 dB
+   (``make psrr``), and falls from 400 fF to 200 and 300 fF now end in an undershoot of up to
+   1.7 % of the step that decays over about 10 us, so they settle to 1 % in 14.5 us instead of
+   9.1 us at tt (``make settle-levels``, both 2026-12-21; the Dumlaw datasheet has the tables).
 
 Other blocks
 ------------
