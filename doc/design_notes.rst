@@ -413,14 +413,15 @@ Error-amplifier CMFB margin below 50 deg, hidden by the loop bench's sign (ss -4
 
    Cause, found with plain ngspice runs of the bench's deck at its 400 fF state without the
    transient, in two parts. The CMFB itself: its 25 kohm zero resistor and the gates of the two
-   64/8 um loads made a pole near 1 MHz, inside a crossover of 5 to 10 MHz, and further poles lie
-   not far above it. With the squarers' common-mode path cut (the core driven from a copy
-   of the outputs' difference about a fixed common mode), the CMFB alone kept 50.9 deg at tt and
-   41.7 deg at ss -40 C, so removing the positive loop could not have reached 50 deg by itself.
+   64/8 um loads make a pole near 1 MHz by hand, inside a crossover of 5 to 10 MHz, and further
+   poles lie not far above it. With the squarers' common-mode path cut (the core driven from a
+   copy of the outputs' difference about a fixed common mode), the CMFB alone kept 50.9 deg at tt
+   and 41.7 deg at ss -40 C, so removing the positive loop could not have reached 50 deg by
+   itself. Halving the resistor raised the CMFB alone to 66.0 and 52.9 deg.
    The positive loop through the feedback squarers: above about 100 kHz cm is held only by Rb, so
-   fp and fn carried 0.54 of the outputs' common mode at 1 MHz (tt), and the loop that Mf1 and Mf2
-   close returned about 1.0 at 1 MHz and 0.3 at 7 MHz. It adds lag where the crossover is low,
-   most at ff 85 C.
+   fp and fn carried 0.54 of the outputs' common mode at 1 MHz (tt), and the positive loop, read
+   as 1 - (CMFB alone) / T, returned about 1.0 at 1 MHz and 0.3 at 7 MHz. It adds lag where the
+   crossover is low, most at ff 85 C.
 
    Attempts, least margin over the five corners and ss, 1.98 V, -40 C in the same plain runs
    (400 fF state):
@@ -451,9 +452,8 @@ Error-amplifier CMFB margin below 50 deg, hidden by the loop bench's sign (ss -4
    MIM from cm to vss holds cm at the crossover, so that fp and fn see 0.35 rather than 0.54 of
    the outputs' common mode at 1 MHz. In the plain runs at the eleven corners below, the
    capacitor on cm raises the least margin from 60.3 deg (ff 1.62 V 85 C) to 67.2 deg. Area:
-   25000 um2 more MIM. Plain runs of the reviewer's deep
-   overload cases hold steady: 833.0 mV at 1400 fF, ff -40 C, and 694.9 and 695.2 mV at 800 and
-   1000 fF, ff -40 C with 1.62 V.
+   25000 um2 more MIM. Plain runs of the reviewer's deep overload cases hold steady: 833.0 mV at
+   1400 fF, ff -40 C, and 694.9 and 695.2 mV at 800 and 1000 fF, ff -40 C with 1.62 V.
 
    The margin after the fix. The 400 fF column is the bench's own figure (``signoff sim
    signoff/dumlaw.toml det_loop`` at the five corners and ``signoff sim corners/crossed.toml
